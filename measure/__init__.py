@@ -1,0 +1,1 @@
+"""Figures computed from the raw output of the didring testbenches."""

@@ -1,0 +1,87 @@
+"""Shared readers for bench output files."""
+import os
+import sys
+
+
+class MeasureError(Exception):
+    """Raised when a bench output is missing, garbled or out of range."""
+
+
+def run_folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def read_cpu_time(folder):
+    path = os.path.join(folder, "cpu_time.txt")
+    try:
+        with open(path) as handle:
+            text = handle.read().strip()
+    except OSError as error:
+        raise MeasureError(f"no CPU time: {error}") from error
+    try:
+        seconds = float(text)
+    except ValueError as error:
+        raise MeasureError(f"garbled CPU time in {path}: {text!r}") from error
+    if seconds < 0:
+        raise MeasureError(f"negative CPU time in {path}: {text}")
+    return seconds
+
+
+def read_columns(path, columns):
+    """Read a whitespace table of floats with a fixed column count (ngspice wrdata)."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"missing data file: {error}") from error
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def read_figures(path):
+    """Read 'name = value' lines written by a deck; every non-blank line must parse."""
+    figures = {}
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"missing figure file: {error}") from error
+    with handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            if not equals:
+                raise MeasureError(f"{path}:{number}: no '=' in {line.strip()!r}")
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+    return figures
+
+
+def emit(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def run(compute):
+    """Call compute(folder) and turn any MeasureError into a failing exit."""
+    folder = run_folder()
+    try:
+        compute(folder)
+        emit("cpu_time_s", read_cpu_time(folder), 4)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
