@@ -1,0 +1,57 @@
+# didring build, tests and sign-off
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+COSIM := build/cosim/didring_ctrl.so
+RTL := rtl/didring_ctrl.sv rtl/didring_ctrl_cosim.sv
+
+.PHONY: all setup cosim unit decode test signoff pending convert clean
+
+all: test
+
+setup:
+	sh scripts/setup
+
+# Build the control logic for ngspice's d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module didring_ctrl_cosim \
+	  $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+	# vlnggen names its library after the first .v source; these are .sv, so it is left as ".so"
+	test -f build/cosim/.so
+	mv build/cosim/.so $@
+	@echo "cosim: built $@"
+
+# Run the measurement unit tests
+unit:
+	python3 -m pytest -q tests
+
+# Run the decode test on the control logic
+decode:
+	mkdir -p build/tests
+	iverilog -g2012 -o build/tests/didring_ctrl_tb.vvp rtl/didring_ctrl.sv tests/didring_ctrl_tb.sv
+	vvp -n build/tests/didring_ctrl_tb.vvp | tee build/tests/decode.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/decode.log
+
+# Sign off every configuration, then print what is still open
+signoff: cosim
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: setup unit decode signoff pending
+
+# Convert a few known intervals on the whole circuit at the typical corner
+convert: setup cosim
+	signoff sim signoff/didring.toml convert --corner tt
+
+clean:
+	rm -rf build
