@@ -1,4 +1,5 @@
 """Shared readers for bench output files."""
+import math
 import os
 import sys
 
@@ -42,9 +43,12 @@ def read_columns(path, columns):
             if len(fields) != columns:
                 raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
             try:
-                rows.append([float(field) for field in fields])
+                values = [float(field) for field in fields]
             except ValueError as error:
                 raise MeasureError(f"{path}:{number}: {error}") from error
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: value not finite")
+            rows.append(values)
     if not rows:
         raise MeasureError(f"{path}: no data")
     return rows
@@ -65,9 +69,12 @@ def read_figures(path):
             if not equals:
                 raise MeasureError(f"{path}:{number}: no '=' in {line.strip()!r}")
             try:
-                figures[name.strip()] = float(value)
+                number_value = float(value)
             except ValueError as error:
                 raise MeasureError(f"{path}:{number}: {error}") from error
+            if not math.isfinite(number_value):
+                raise MeasureError(f"{path}:{number}: value not finite")
+            figures[name.strip()] = number_value
     return figures
 
 

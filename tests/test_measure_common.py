@@ -1,0 +1,57 @@
+"""Tests of the shared bench-output readers."""
+import pytest
+
+from measure import common
+
+
+def test_cpu_time_known(tmp_path):
+    (tmp_path / "cpu_time.txt").write_text("12.50\n")
+    assert common.read_cpu_time(str(tmp_path)) == pytest.approx(12.5)
+
+
+def test_cpu_time_missing(tmp_path):
+    with pytest.raises(common.MeasureError):
+        common.read_cpu_time(str(tmp_path))
+
+
+def test_cpu_time_garbled(tmp_path):
+    (tmp_path / "cpu_time.txt").write_text("twelve\n")
+    with pytest.raises(common.MeasureError):
+        common.read_cpu_time(str(tmp_path))
+
+
+def test_columns_known(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 1.0 2.0\n 3.0 4.5\n")
+    assert common.read_columns(str(path), 2) == [[1.0, 2.0], [3.0, 4.5]]
+
+
+def test_columns_wrong_count(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("1.0 2.0\n3.0\n")
+    with pytest.raises(common.MeasureError):
+        common.read_columns(str(path), 2)
+
+
+def test_columns_garbled_and_empty(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("1.0 nan-ish\n")
+    with pytest.raises(common.MeasureError):
+        common.read_columns(str(path), 2)
+    path.write_text("1.0 nan\n")
+    with pytest.raises(common.MeasureError):
+        common.read_columns(str(path), 2)
+    path.write_text("\n")
+    with pytest.raises(common.MeasureError):
+        common.read_columns(str(path), 2)
+
+
+def test_figures_known_and_garbled(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("t_start = 1.5e-9\nt_stop = 2.5e-9\n")
+    assert common.read_figures(str(path)) == {"t_start": 1.5e-9, "t_stop": 2.5e-9}
+    path.write_text("t_start 1.5e-9\n")
+    with pytest.raises(common.MeasureError):
+        common.read_figures(str(path))
+    with pytest.raises(common.MeasureError):
+        common.read_figures(str(tmp_path / "absent.txt"))
