@@ -37,6 +37,8 @@ module didring_ctrl (
   logic [3:0] phase_held;
   logic [1:0] pa_held;
   logic [1:0] pb_held;
+  logic [5:0] count_held;
+  logic [5:0] count_mid_held;
   logic [1:0] armed_sync;
   logic [1:0] taken_sync;
   logic [1:0] overrun_sync;
@@ -84,19 +86,25 @@ module didring_ctrl (
     if (flush)   count_mid <= '0;
     else if (en) count_mid <= count;
 
-  // Hold the samples of the armed window at HALT
+  // Hold the samples and counts of the armed window at HALT
   // A later window can close before the readout, and its samples must not replace these.
+  // The counts are held here too, because the selected count is stable only for 16 LSB + t_p after
+  // the stop event and EN reaches the counter enables later than HALT does.
   always_ff @(posedge halt or posedge flush)
     if (flush) begin
-      taken      <= 1'b0;
-      phase_held <= '0;
-      pa_held    <= '0;
-      pb_held    <= '0;
+      taken          <= 1'b0;
+      phase_held     <= '0;
+      pa_held        <= '0;
+      pb_held        <= '0;
+      count_held     <= '0;
+      count_mid_held <= '0;
     end else if (closed && !taken) begin
-      taken      <= 1'b1;
-      phase_held <= phase;
-      pa_held    <= pa;
-      pb_held    <= pb;
+      taken          <= 1'b1;
+      phase_held     <= phase;
+      pa_held        <= pa;
+      pb_held        <= pb;
+      count_held     <= count;
+      count_mid_held <= count_mid;
     end
 
   // Synchronise the window state to the system clock
@@ -150,9 +158,9 @@ module didring_ctrl (
   logic [6:0] cycles;
   always_comb
     case (prescale)
-      2'd0:    cycles = {1'b0, count_mid};
-      2'd3:    cycles = {1'b0, count_mid} - 7'd1;
-      default: cycles = {1'b0, count} - 7'd1;
+      2'd0:    cycles = {1'b0, count_mid_held};
+      2'd3:    cycles = {1'b0, count_mid_held} - 7'd1;
+      default: cycles = {1'b0, count_held} - 7'd1;
     endcase
 
   logic [9:0] code_next;
