@@ -1,0 +1,118 @@
+didring sampler timing bench
+
+.include $ROOT/bench/vc_line.inc
+.include $ROOT/bench/logic_io.inc
+.include $ROOT/bench/vc_search.inc
+
+* WIN schedule of the first run: four stops from 6.6 ns, 2 ns apart
+.param win_start = 6.6n
+.param win_second = 1u
+.param win_period = 2n
+.param win_low = 1.45n
+.param win_edges = 4
+
+* hold the supplies at zero while the Vc search runs
+VDD vdd 0 {vdd*(1-search_on)}
+VDDS vdd_sampler 0 {vdd*(1-search_on)}
+VDDP vdd_prescaler 0 {vdd*(1-search_on)}
+
+* drive Vc through the buffer and 1 mm of line
+VVCIN vcin_source 0 {vc_search}
+RVCIN vcin_source vcin 50
+XBUF vcin vcb vdd 0 vc_buffer
+XLINE vcb vc vc_line
+
+* ring, prescaler and sampler
+XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
+XPRE dts0 en q1 q2 vdd_prescaler 0 prescaler
+XSAMP win p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd_sampler 0 sampler
+
+* load every logic pin with one inverter
+XLEN en vdd 0 logic_load
+XLWIN win vdd 0 logic_load
+XLQ1 q1 vdd 0 logic_load
+XLF0 f0 vdd 0 logic_load
+XLF1 f1 vdd 0 logic_load
+XLF2 f2 vdd 0 logic_load
+XLF3 f3 vdd 0 logic_load
+XLPA0 pa0 vdd 0 logic_load
+XLPA1 pa1 vdd 0 logic_load
+XLPB0 pb0 vdd 0 logic_load
+XLPB1 pb1 vdd 0 logic_load
+XLH halt vdd 0 logic_load
+
+* start the ring once, at 1 ns
+VEN en_source 0 pwl(0 0 1n 0 1.05n {vdd*(1-search_on)})
+REN en_source en 50
+
+* WIN starts low, so every latch has resolved at the operating point, and is armed at 0.3 ns.
+* Two trains of stop edges follow, each covering one ring period in steps of two periods
+* plus 1/win_edges of a period. The second train follows on, half a step later, and sees
+* the other prescaler bit at each ring phase.
+VWIN win_arm 0 pwl(0 0 0.3n 0 0.35n {vdd*(1-search_on)})
+VWINA win_first win_arm pulse(0 {-vdd*(1-search_on)} {win_start} 50p 50p {win_low} {win_period} {win_edges})
+VWINB win_source win_first pulse(0 {-vdd*(1-search_on)} {win_second} 50p 50p {win_low} {win_period} {win_edges})
+RWIN win_source win 50
+
+.control
+set num_threads=1
+setplot const
+let edges = 16
+let ring_period = 0
+let train_period = 0
+let win_start = 3.5e-9
+let win_second = 0
+let stop_time = 0
+
+* measure the idle supply currents before the first stop, then the ring period under stops
+* 2 ns apart, because every stop kicks the ring and lengthens its mean period
+save v(p0) v(n0) v(vdd) i(vdds) i(vddp)
+tran 10p 14.6n
+let s0 = v(p0) - v(n0)
+meas tran supply_v find v(vdd) at=2n
+meas tran sampler_a avg i(vdds) from=2.5n to=6.5n
+meas tran prescaler_a avg i(vddp) from=2.5n to=6.5n
+meas tran period_start when s0=0 rise=8
+meas tran period_stop when s0=0 rise=12
+let const.ring_period = (period_stop - period_start)/4
+echo "vdd_v = $&supply_v" > sampler_figures.txt
+echo "sampler_current_a = $&sampler_a" >> sampler_figures.txt
+echo "prescaler_current_a = $&prescaler_a" >> sampler_figures.txt
+echo "ring_period_s = $&const.ring_period" >> sampler_figures.txt
+
+* place the two stop trains
+let const.train_period = 2*const.ring_period*(1 + 0.5/const.edges)
+let const.win_second = const.win_start + const.edges*const.train_period + 0.5*const.ring_period/const.edges
+let const.stop_time = const.win_second + (const.edges - 1)*const.train_period + 1.6e-9
+echo "train_period_s = $&const.train_period" >> sampler_figures.txt
+echo "train_edges = $&const.edges" >> sampler_figures.txt
+set value = "$&const.train_period"
+alterparam win_period = $value
+set value = "$&const.win_start"
+alterparam win_start = $value
+set value = "$&const.win_second"
+alterparam win_second = $value
+set value = "$&const.edges"
+alterparam win_edges = $value
+reset
+
+* run the trains and write the waveforms for the post step
+save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(q1) v(q2) v(xsamp.q1b) v(xsamp.q2b) v(win) v(en) v(halt)
+save v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1)
+save v(xsamp.xpb0.outp) v(xsamp.xpb0.outn) v(xsamp.xpb1.outp) v(xsamp.xpb1.outn)
+set value = "$&const.stop_time"
+tran 10p $value
+let s0 = v(p0) - v(n0)
+let s1 = v(p1) - v(n1)
+let s2 = v(p2) - v(n2)
+let s3 = v(p3) - v(n3)
+let q1d = v(q1) - v(xsamp.q1b)
+let q2d = v(q2) - v(xsamp.q2b)
+let pb0d = (v(xsamp.xpb0.outp) + v(xsamp.xpb0.outn) - abs(v(xsamp.xpb0.outp) - v(xsamp.xpb0.outn)))/2
+let pb1d = (v(xsamp.xpb1.outp) + v(xsamp.xpb1.outn) - abs(v(xsamp.xpb1.outp) - v(xsamp.xpb1.outn)))/2
+set wr_singlescale
+set wr_vecnames
+wrdata sampler_waves.txt s0 s1 s2 s3 q1d q2d v(win) v(en) v(halt) v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1) pb0d pb1d
+shell $ROOT/scripts/cpu_time
+.endc
+.end

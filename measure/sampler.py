@@ -1,0 +1,385 @@
+"""Sampler timing margins and decoded code from the sampler bench."""
+import math
+import os
+import sys
+
+from measure.common import MeasureError, emit, read_figures, run
+
+WAVE_COLUMNS = [
+    "time", "s0", "s1", "s2", "s3", "q1d", "q2d", "v(win)", "v(en)", "v(halt)",
+    "v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)", "pb0d", "pb1d",
+]
+
+PHASE_STATE = {
+    (1, 0, 0, 0): 0, (1, 1, 0, 0): 1, (1, 1, 1, 0): 2, (1, 1, 1, 1): 3,
+    (0, 1, 1, 1): 4, (0, 0, 1, 1): 5, (0, 0, 0, 1): 6, (0, 0, 0, 0): 7,
+}
+PRESCALER_STATE = {(0, 0): 0, (1, 0): 1, (1, 1): 2, (0, 1): 3}
+
+# Johnson order of ring steps: (stage, direction) from F = 0 onwards
+STEP_ORDER = [(1, 1), (2, 1), (3, 1), (0, -1), (1, -1), (2, -1), (3, -1), (0, 1)]
+
+# requirements of the six margins, in LSB
+TP_MIN = 0.8
+WINDOW_MIN = 0.5
+HALT_MAX = 12.0
+
+# Flip times closer than this to a crossing are treated as either sign, because a latch's
+# offset moves its rising and falling decision points apart by about a picosecond.
+CROSSING_GUARD_S = 2e-12
+POOL_GUARD_S = 3e-12
+
+# latch outputs allowed to be unresolved at the end of their windows in one run
+MAX_UNRESOLVED = 2
+
+
+def read_waves(path):
+    """Read the bench's wrdata table and check its header against WAVE_COLUMNS."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"missing waveform file: {error}") from error
+    with handle:
+        header = handle.readline().split()
+        if header != WAVE_COLUMNS:
+            raise MeasureError(f"{path}: unexpected columns {header}")
+        columns = [[] for _ in WAVE_COLUMNS]
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(WAVE_COLUMNS):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(WAVE_COLUMNS)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path}: no data")
+    return dict(zip(WAVE_COLUMNS, columns))
+
+
+def crossings(time, values, level):
+    """Linear-interpolated crossings of level, as (time, +1 rising or -1 falling)."""
+    found = []
+    for index in range(1, len(time)):
+        before = values[index - 1] - level
+        after = values[index] - level
+        if (before < 0) != (after < 0):
+            fraction = before / (before - after)
+            when = time[index - 1] + fraction * (time[index] - time[index - 1])
+            found.append((when, 1 if after >= 0 else -1))
+    return found
+
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at one time."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when:.4g} s outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (when - time[low]) / span
+
+
+def ring_steps(waves, start):
+    """Every stage sign change after start, checked against the Johnson order."""
+    steps = []
+    for stage in range(4):
+        for when, direction in crossings(waves["time"], waves[f"s{stage}"], 0.0):
+            if when > start:
+                steps.append((when, stage, direction))
+    steps.sort()
+    if len(steps) < 16:
+        raise MeasureError(f"the ring made only {len(steps)} steps")
+    for index, (when, stage, direction) in enumerate(steps):
+        if (stage, direction) != STEP_ORDER[index % 8]:
+            raise MeasureError(
+                f"ring step {index} at {when * 1e9:.4f} ns is stage {stage} "
+                f"{'rising' if direction > 0 else 'falling'}, out of the Johnson order")
+    return steps
+
+
+def sampling_window(edge_times, bits, signal_crossings, initial, low, high):
+    """Range of sampling delays (after each edge) consistent with every sampled bit.
+
+    The input's sign at edge + delay must equal the bit the latch kept; initial is its sign
+    before the first crossing. Each edge allows a
+    union of delay segments; the result is their common part, which must be one interval.
+    """
+    allowed = [(low, high)]
+    for edge, bit in zip(edge_times, bits):
+        if bit is None:
+            continue
+        marks = [when - edge for when, _ in signal_crossings if low < when - edge < high]
+        earlier = [direction for when, direction in signal_crossings if when - edge <= low]
+        sign = (1 if earlier[-1] > 0 else 0) if earlier else initial
+        segments = []
+        edges_of_segments = [low] + marks + [high]
+        for index in range(len(edges_of_segments) - 1):
+            if sign == bit:
+                segments.append((edges_of_segments[index] - CROSSING_GUARD_S,
+                                 edges_of_segments[index + 1] + CROSSING_GUARD_S))
+            sign = 1 - sign
+        allowed = intersect(allowed, segments)
+        if not allowed:
+            raise MeasureError("no sampling delay agrees with every sampled bit")
+    if len(allowed) != 1:
+        raise MeasureError(f"sampling delay is ambiguous: {len(allowed)} separate ranges")
+    first, last = allowed[0]
+    if first <= low or last >= high:
+        raise MeasureError("sampling delay not bounded by the sweep")
+    return first, last
+
+
+def initial_sign(values):
+    if values[0] == 0:
+        raise MeasureError("a differential input starts at exactly zero")
+    return 1 if values[0] > 0 else 0
+
+
+def pool(own, others):
+    """Narrow one latch's delay range by the ranges of latches of the same design.
+
+    Equal latches on one clock differ only by mismatch, well inside POOL_GUARD_S, so this
+    latch's delay lies in every other range widened by the guard. A range that does not meet
+    the rest is left out, and with none left the latch keeps its own range.
+    """
+    low, high = own
+    for other_low, other_high in others:
+        new_low = max(low, other_low - POOL_GUARD_S)
+        new_high = min(high, other_high + POOL_GUARD_S)
+        if new_low < new_high:
+            low, high = new_low, new_high
+    return low, high
+
+
+def intersect(first, second):
+    common = []
+    for a_low, a_high in first:
+        for b_low, b_high in second:
+            low, high = max(a_low, b_low), min(a_high, b_high)
+            if low < high:
+                common.append((low, high))
+    return common
+
+
+def logic_bit(value, supply):
+    """0 or 1, or None for a latch that has not resolved."""
+    if value < 0.1 * supply:
+        return 0
+    if value > 0.9 * supply:
+        return 1
+    return None
+
+
+def measure(folder):
+    """Every figure of one run, in the order printed."""
+    figures = read_figures(os.path.join(folder, "sampler_figures.txt"))
+    for name in ("vdd_v", "sampler_current_a", "prescaler_current_a"):
+        if name not in figures:
+            raise MeasureError(f"sampler_figures.txt has no {name}")
+    supply = figures["vdd_v"]
+    if not 1.0 < supply < 2.5:
+        raise MeasureError(f"supply of {supply} V is out of range")
+    waves = read_waves(os.path.join(folder, "sampler_waves.txt"))
+    time = waves["time"]
+    half = supply / 2
+
+    # start, ring steps and step size
+    enable = [when for when, direction in crossings(time, waves["v(en)"], half) if direction > 0]
+    if not enable:
+        raise MeasureError("EN never rises")
+    enable_time = enable[0]
+    steps = ring_steps(waves, enable_time)
+    wraps = [when for when, stage, direction in steps if stage == 0 and direction > 0]
+    falls = [when for when, stage, direction in steps if stage == 0 and direction < 0]
+    if len(wraps) < 4:
+        raise MeasureError("fewer than four ring periods")
+    step = (wraps[-1] - wraps[1]) / (8 * (len(wraps) - 2))
+    start_latency = wraps[0] - enable_time - 8 * step
+
+    # stop events and what each latch kept
+    win = crossings(time, waves["v(win)"], half)
+    stops = [when for when, direction in win if direction < 0 and when > wraps[1]]
+    rises = [when for when, direction in win if direction > 0]
+    halts = [when for when, direction in crossings(time, waves["v(halt)"], half) if direction > 0]
+    if len(stops) < 8:
+        raise MeasureError(f"only {len(stops)} stop events after the ring settled")
+    outputs = ["v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)"]
+    kept = {name: [] for name in outputs}
+    windows = []
+    for stop in stops:
+        ends = [when for when in rises if when > stop]
+        if not ends:
+            raise MeasureError(f"WIN stays low after the stop at {stop * 1e9:.3f} ns")
+        end = ends[0]
+        halt = [when for when in halts if stop < when < end]
+        if not halt:
+            raise MeasureError(f"no HALT before WIN rises again after {stop * 1e9:.3f} ns")
+        windows.append((stop, end, halt[0]))
+        for name in outputs:
+            kept[name].append(logic_bit(value_at(time, waves[name], end - 20e-12), supply))
+
+    # A stop that lands within a few picoseconds of a latch's decision point can leave it
+    # unresolved at the end of its window, because the transient has no noise to settle it.
+    # Such a bit constrains nothing; more than MAX_UNRESOLVED of them fail the run.
+    unresolved = sum(bits.count(None) for bits in kept.values())
+    if unresolved > MAX_UNRESOLVED:
+        raise MeasureError(f"{unresolved} latch outputs unresolved at the end of their windows")
+
+    # sampling delay of each latch, from the bits it kept
+    period = 8 * step
+    stage_crossings = [crossings(time, waves[f"s{stage}"], 0.0) for stage in range(4)]
+    prescaler_crossings = [crossings(time, waves[name], 0.0) for name in ("q1d", "q2d")]
+    delay = {}
+    for stage in range(4):
+        delay[f"f{stage}"] = sampling_window(stops, kept[f"v(f{stage})"], stage_crossings[stage],
+                                             initial_sign(waves[f"s{stage}"]), -0.1 * period, 0.9 * period)
+    for bit in range(2):
+        initial = initial_sign(waves[f"q{bit + 1}d"])
+        delay[f"pa{bit}"] = sampling_window(stops, kept[f"v(pa{bit})"], prescaler_crossings[bit],
+                                            initial, -0.1 * period, 0.9 * period)
+        delay[f"pb{bit}"] = sampling_window(stops, kept[f"v(pb{bit})"], prescaler_crossings[bit],
+                                            initial, -0.1 * period, 1.9 * period)
+    delay["f0"] = pool(delay["f0"], [delay[f"f{stage}"] for stage in range(1, 4)])
+    for name in ("pa", "pb"):
+        first, second = delay[f"{name}0"], delay[f"{name}1"]
+        delay[f"{name}0"], delay[f"{name}1"] = pool(first, [second]), pool(second, [first])
+
+    # margins around every prescaler change, in WIN time, worst end of each delay range
+    phase_low, phase_high = delay["f0"]
+    changes = sorted((when, bit) for bit in range(2) for when, _ in prescaler_crossings[bit])
+    margins = {"tp": [], "pa_f4": [], "pb_f0": [], "pb_f3": []}
+    for index in range(len(wraps) - 1):
+        wrap, next_wrap = wraps[index], wraps[index + 1]
+        fall = [when for when in falls if wrap < when < next_wrap]
+        this = [(when, bit) for when, bit in changes if wrap < when < wrap + period / 2]
+        following = [(when, bit) for when, bit in changes if next_wrap < when < next_wrap + period / 2]
+        if not fall or not this or not following:
+            continue
+        fall = fall[0]
+        change, bit = this[0]
+        next_change, next_bit = following[0]
+        pa_low, pa_high = delay[f"pa{bit}"]
+        pb_low, pb_high = delay[f"pb{bit}"]
+        margins["tp"].append((change - pa_high) - (wrap - phase_low))
+        margins["pa_f4"].append((fall - phase_high) - (change - pa_low))
+        margins["pb_f0"].append((wrap - phase_high) - (change - pb_low))
+        margins["pb_f3"].append((next_change - delay[f"pb{next_bit}"][1]) - (fall - phase_low))
+    if len(margins["tp"]) < 8:
+        raise MeasureError(f"only {len(margins['tp'])} prescaler changes with a full period around them")
+
+    # PB settling against HALT
+    decision = [[when for when, direction in crossings(time, waves[f"pb{bit}d"], half) if direction < 0]
+                for bit in range(2)]
+    toggles = [crossings(time, waves[f"v(pb{bit})"], half) for bit in range(2)]
+    # PB counts only where the decode uses it (s0 = 1); elsewhere it may resolve slowly
+    used = [index for index in range(len(windows)) if kept["v(f0)"][index] == 1]
+    latch_delay = []
+    for bit in range(2):
+        for index in used:
+            stop, end, _ = windows[index]
+            for when, _ in toggles[bit]:
+                made = [moment for moment in decision[bit] if stop < moment < when]
+                if made and when < end:
+                    latch_delay.append(when - made[0])
+    if not latch_delay:
+        raise MeasureError("the PB outputs never changed where they are used")
+    latch_delay = max(latch_delay)
+    halt_margin = []
+    halt_delay = [halt - stop for stop, _, halt in windows]
+    resolution = []
+    for index in used:
+        stop, end, halt = windows[index]
+        settled = []
+        for bit in range(2):
+            made = [when for when in decision[bit] if stop < when < end]
+            if not made:
+                raise MeasureError(f"PB{bit} made no decision after the stop at {stop * 1e9:.3f} ns")
+            changed = [when for when, _ in toggles[bit] if made[0] < when < end]
+            ready = changed[0] if changed else made[0] + latch_delay
+            settled.append(ready)
+            resolution.append(ready - stop - delay[f"pb{bit}"][0])
+        halt_margin.append(halt - max(settled))
+
+    # decoded code against ring steps referred to the EN port
+    step_times = [when for when, _, _ in steps]
+    code_error = 0
+    invalid = 0
+    for index, (stop, _, _) in enumerate(windows):
+        phase = tuple(kept[f"v(f{stage})"][index] for stage in range(4))
+        if None in phase:
+            continue
+        if phase not in PHASE_STATE:
+            invalid += 1
+            code_error = 16
+            continue
+        sampled = "pb" if phase[0] else "pa"
+        state = (kept[f"v({sampled}0)"][index], kept[f"v({sampled}1)"][index])
+        if None in state:
+            continue
+        prescaler = PRESCALER_STATE[state]
+        decoded = prescaler * 8 + PHASE_STATE[phase]
+        counted = sum(1 for when in step_times if when < stop + start_latency)
+        error = (decoded - counted) % 32
+        code_error = max(code_error, min(error, 32 - error))
+
+    # figures in LSB of the measured step
+    lsb = {name: min(values) / step for name, values in margins.items()}
+    lsb["halt_margin"] = min(halt_margin) / step
+    lsb["halt_delay"] = max(halt_delay) / step
+    slack = min(lsb["tp"] - TP_MIN, lsb["pa_f4"] - WINDOW_MIN, lsb["pb_f0"] - WINDOW_MIN,
+                lsb["pb_f3"] - WINDOW_MIN, lsb["halt_margin"] - WINDOW_MIN, HALT_MAX - lsb["halt_delay"])
+    middle = {name: (low + high) / 2 for name, (low, high) in delay.items()}
+    phase_middles = [middle[f"f{stage}"] for stage in range(4)]
+    sampler_power = -figures["sampler_current_a"] * supply * 1e3
+    prescaler_power = -figures["prescaler_current_a"] * supply * 1e3
+    if sampler_power <= 0 or prescaler_power <= 0:
+        raise MeasureError("a supply current has the wrong sign")
+
+    return {
+        "margin_min_lsb": slack,
+        "tp_lsb": lsb["tp"],
+        "pa_f4_lsb": lsb["pa_f4"],
+        "pb_f0_lsb": lsb["pb_f0"],
+        "pb_f3_lsb": lsb["pb_f3"],
+        "halt_margin_lsb": lsb["halt_margin"],
+        "halt_delay_lsb": lsb["halt_delay"],
+        "code_error_lsb": code_error,
+        "invalid_phase_codes": invalid,
+        "stop_events": len(windows),
+        "unresolved_samples": unresolved,
+        "d_lsb": ((middle["pb0"] - middle["pa0"]) + (middle["pb1"] - middle["pa1"])) / 2 / step,
+        "resolution_lsb": max(resolution) / step,
+        "delay_uncertainty_lsb": max(delay[name][1] - delay[name][0]
+                                     for name in ("f0", "pa0", "pa1", "pb0", "pb1")) / step,
+        "sample_latency_lsb": middle["f0"] / step,
+        "start_latency_lsb": start_latency / step,
+        "latency_residual_lsb": (middle["f0"] - start_latency) / step,
+        "clock_skew_lsb": (max(phase_middles) - min(phase_middles)) / step,
+        "step_ps": step * 1e12,
+        "sampler_power_mw": sampler_power,
+        "prescaler_power_mw": prescaler_power,
+    }
+
+
+def compute(folder):
+    for name, value in measure(folder).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    print("measure.sampler: reading the sampler bench run", file=sys.stderr)
+    sys.exit(run(compute))

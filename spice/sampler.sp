@@ -1,0 +1,134 @@
+* didring sampler
+
+* inverter
+.subckt sampler_inv A Y VDD VSS wn=0.5 wp=1
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+.ends
+
+* two-input NAND
+.subckt sampler_nand A B Y VDD VSS
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ larger gates load the StrongARM more than they gain
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends
+
+* sense-amplifier flip-flop, OUT = (INP > INN) at CK rising
+.subckt sampler_latch INP INN CK OUT VDD VSS
+
+* StrongARM stage
+XMT tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the input pair, for a short aperture
+XM1 xl INP tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, to limit kickback on the ring; offset 3 sigma under 1 ps of ring slope
+XM2 xr INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM3 outn outp xl VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration, sized with the input pair
+XM4 outp outn xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM5 outn outp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM6 outp outn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* precharge
+XMPL xl CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, 0.5 ns of precharge is ample
+XMPR xr CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPN outn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMPP outp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* SR latch and output
+XS outn qb q VDD VSS sampler_nand
+XR outp q qb VDD VSS sampler_nand
+XO qb OUT VDD VSS sampler_inv wn=0.5 wp=1 $ drives one logic pin
+.ends
+
+* TSPC flip-flop, a copy of the prescaler's
+.subckt sampler_tspc CLK D O RY ROB VDD VSS
+
+* input stage
+XMP1 n1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMP2 x CLK n1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMN3 x D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* precharged stage
+XMP4 y CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMN5 y CLK n2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ fast y fall, the slow edge of O
+XMN6 n2 x VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMN6R y RY n4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMN6C n4 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset only while CLK is high, so it never fights MP4
+
+* output stage
+XMP7 O y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ rise matched to the two-device fall
+XMN8 O CLK n3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMN9 n3 y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMP7R O ROB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends
+
+* differential-to-single converter, a copy of the ring's with a footer on the N side
+* The N branch conducts whenever N is high. The footer opens once HALT rises, so the copy
+* draws no current while the ring runs (WIN high) nor after a stop.
+.subckt sampler_dts P N OUT ENF VDD VSS
+XDA x N f VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDF f ENF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XDA, so it adds little delay
+XDB x x VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDC o P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDD o x VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI1 OUT o VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI2 OUT o VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends
+
+.subckt sampler WIN P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS
+
+* sample clock, one stage to keep the sampling latency short
+XCK WIN CK VDD VSS sampler_inv wn=2 wp=16 $ skewed for the rising edge, 60 fF of latch clocks
+
+* phase latches
+XF0 P0 N0 CK F0 VDD VSS sampler_latch
+XF1 P1 N1 CK F1 VDD VSS sampler_latch
+XF2 P2 N2 CK F2 VDD VSS sampler_latch
+XF3 P3 N3 CK F3 VDD VSS sampler_latch
+
+* prescaler latches, each against its own complement
+* PA is clocked two inverters after the phase latches. This centres t_p, which is long
+* because of the converter in front of the prescaler, between its limits at ss and ff.
+XCKA1 CK CKAB VDD VSS sampler_inv wn=0.5 wp=1
+XCKA2 CKAB CKA VDD VSS sampler_inv wn=1 wp=2 $ drives two latch clocks
+XQ1B Q1 Q1B VDD VSS sampler_inv wn=0.42 wp=0.84 $ minimum, on the prescaler output
+XQ2B Q2 Q2B VDD VSS sampler_inv wn=0.42 wp=0.84
+XPA0 Q1 Q1B CKA PA0 VDD VSS sampler_latch
+XPA1 Q2 Q2B CKA PA1 VDD VSS sampler_latch
+XPB0 Q1 Q1B CKD PB0 VDD VSS sampler_latch
+XPB1 Q2 Q2B CKD PB1 VDD VSS sampler_latch
+
+* PB delay D, a converter and a TSPC stage as in the t_p path, then nine inverters
+* The TSPC copy has D tied high, so its output falls on the clock. WIN resets it directly
+* rather than through the converter, so that stops can follow each other 2 ns apart.
+XCKB CK CKB VDD VSS sampler_inv wn=0.5 wp=1
+XDD CKB CK DOUT H10 VDD VSS sampler_dts
+XDI DOUT DCLK VDD VSS sampler_inv wn=0.5 wp=1
+XDT DCLK VDD DO WIN CK VDD VSS sampler_tspc
+XDB1 DO D1 VDD VSS sampler_inv wn=0.5 wp=1 $ minimum inverters, about 0.2 LSB each
+XDB2 D1 D2 VDD VSS sampler_inv wn=0.5 wp=1
+XDB3 D2 D3 VDD VSS sampler_inv wn=0.5 wp=1
+XDB4 D3 D4 VDD VSS sampler_inv wn=0.5 wp=1
+XDB5 D4 D5 VDD VSS sampler_inv wn=0.5 wp=1
+XDB6 D5 D6 VDD VSS sampler_inv wn=0.5 wp=1
+XDB7 D6 D7 VDD VSS sampler_inv wn=0.5 wp=1
+XDB8 D7 D8 VDD VSS sampler_inv wn=0.5 wp=1
+XDB9 D8 CKD VDD VSS sampler_inv wn=0.7 wp=1.4 $ drives two latch clocks, sized to set D
+
+* halt delay, a second TSPC copy and eleven inverters after CKD
+XHT CKD VDD HO WIN CK VDD VSS sampler_tspc
+XHB1 HO H1 VDD VSS sampler_inv wn=0.5 wp=1
+XHB2 H1 H2 VDD VSS sampler_inv wn=0.5 wp=1
+XHB3 H2 H3 VDD VSS sampler_inv wn=0.5 wp=1
+XHB4 H3 H4 VDD VSS sampler_inv wn=0.5 wp=1
+XHB5 H4 H5 VDD VSS sampler_inv wn=0.5 wp=1
+XHB6 H5 H6 VDD VSS sampler_inv wn=0.5 wp=1
+XHB7 H6 H7 VDD VSS sampler_inv wn=0.5 wp=1
+XHB8 H7 H8 VDD VSS sampler_inv wn=0.5 wp=1
+XHB9 H8 H9 VDD VSS sampler_inv wn=0.5 wp=1
+XHB10 H9 H10 VDD VSS sampler_inv wn=0.5 wp=1
+XHB11 H10 HALT VDD VSS sampler_inv wn=1 wp=2 $ drives the logic pin
+
+* wire estimates
+CwCK CK VSS 10f $ wire estimate, clock spine over eight latches
+CwCKA CKA VSS 4f $ wire estimate
+CwCKD CKD VSS 4f $ wire estimate
+.ends
