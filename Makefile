@@ -52,6 +52,9 @@ test: setup unit decode signoff pending
 # Convert a few known intervals on the whole circuit at the typical corner
 convert: setup cosim
 	signoff sim signoff/didring.toml convert --corner tt
+	signoff sim signoff/didring.toml convert_long --corner tt
+	@grep -h '^window' build/signoff/didring.sim.convert/spec/convert/tt/post.log \
+	  build/signoff/didring.sim.convert_long/spec/convert_long/tt/post.log
 
 clean:
 	rm -rf build

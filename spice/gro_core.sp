@@ -1,0 +1,61 @@
+* Gated ring oscillator core
+.include gro_cell.sp
+.include phase_out.sp
+
+.subckt gro_core VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS
+
+* Hold state F = 0 with every node at its running level. Stages 0, 2 and 3 keep their gating
+* switches on and agree with their inputs in that state. Stage 1, the next to move, is gated and
+* its P1 clamped through a replica pull-down. The N0 clamp keeps stage 1's inputs apart: with
+* both high, its pair joins P1 to N1 and the ring can hold a common-mode state that never runs.
+
+* ring, crossed at stage 0
+X0 N3 P3 P0 N0 VC VDD VDD VSS gro_cell
+X1 P0 N0 P1 N1 VC ENI VDD VSS gro_cell
+X2 P1 N1 P2 N2 VC VDD VDD VSS gro_cell
+X3 P2 N2 P3 N3 VC VDD VDD VSS gro_cell
+
+* phase hold and converters
+XO0 P0 N0 VSS ENB DTS0 VDD VSS phase_out
+XO1 P1 N1 ENB VSS DTS1 VDD VSS phase_out
+XO2 P2 N2 VSS VSS DTS2 VDD VSS phase_out
+XO3 P3 N3 VSS VSS DTS3 VDD VSS phase_out
+
+* EN drivers. Their delay (40 ps at tt) sets the first period. Stage 1 answers ENI in about 68 ps
+* from the held state and the stages after it lag by about 17 ps, so EN to stage 1's first
+* crossing should take 17 ps under one step.
+XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ releases the hold, not timed
+XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ the timed edge, PMOS kept fast for ss
+XE4 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* replicas of the prescaler's clock pins (two TSPC stages) on the unused converters
+XL1P VDD DTS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XL1N VSS DTS1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.84 l=0.15 as=1.6936 ad=1.6936 ps=12.26 pd=12.26
+XL2P VDD DTS2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XL2N VSS DTS2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.84 l=0.15 as=1.6936 ad=1.6936 ps=12.26 pd=12.26
+XL3P VDD DTS3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XL3N VSS DTS3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.84 l=0.15 as=1.6936 ad=1.6936 ps=12.26 pd=12.26
+
+* Vc decoupling, 4 pF of MIM, which holds its value over the whole Vc range
+XCV1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCV2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCV3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCV4 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* wire estimates
+CwP0 P0 VSS 4f $ wire estimate, 25 um of met1 and met2
+CwN0 N0 VSS 4f $ wire estimate
+CwP1 P1 VSS 4f $ wire estimate
+CwN1 N1 VSS 4f $ wire estimate
+CwP2 P2 VSS 4f $ wire estimate
+CwN2 N2 VSS 4f $ wire estimate
+CwP3 P3 VSS 4f $ wire estimate
+CwN3 N3 VSS 4f $ wire estimate
+CwENI ENI VSS 4f $ wire estimate, driver placed beside stage 1
+CwENB ENB VSS 4f $ wire estimate
+CwD0 DTS0 VSS 2f $ wire estimate, to the cell edge
+CwD1 DTS1 VSS 2f $ wire estimate
+CwD2 DTS2 VSS 2f $ wire estimate
+CwD3 DTS3 VSS 2f $ wire estimate
+.ends gro_core
