@@ -2,7 +2,9 @@
 *
 * A deck includes bench/vc_search.inc, then sets with .param the window times (t_win1, t_det1,
 * t_int1, t_win2, t_det2, t_int2) and in its own .control block the variables windows and tstop,
-* and then includes this file. The second window may lie past tstop.
+* and then includes this file. The second window may lie past tstop. Keep tstop off the CLK
+* edges (2 ns and 6 ns plus multiples of 8 ns): a source edge that starts exactly at the end of
+* the run stops ngspice with a time step too small.
 * The stop event of the ring count is the sample clock at the latches (xdut.xsamp.ck rising).
 
 .param t_in = 100p
@@ -17,6 +19,13 @@ VDDL vddl 0 {live}
 * Vc from the replica loop
 VVC vcin_source 0 {vc_search}
 RVC vcin_source vcin 50
+
+* mismatch-free ring for the Vc search
+VSEARCH_DD search_vdd 0 {vdd*search_on}
+VSEARCH_VC search_vc 0 {vc_search}
+VSEARCH_EN search_en_source 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
+RSEARCH_EN search_en_source search_en 50
+XSEARCH search_vc search_en search_p0 search_n0 search_vdd 0 vc_search_ring
 
 * the IP with its Vc line
 XDUT vcin vcb vc en_ip win q1 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 didring

@@ -14,7 +14,7 @@ didring conversion across coarse boundaries
 
 .control
 set windows = 2
-set tstop = 110n
+set tstop = 111n
 .endc
 
 .include bench/convert.inc

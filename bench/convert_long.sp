@@ -14,7 +14,7 @@ didring conversion near full scale
 
 .control
 set windows = 1
-set tstop = 185n
+set tstop = 185.5n
 .endc
 
 .include bench/convert.inc

@@ -16,6 +16,13 @@ VDD vdd 0 {vdd*(1-search_on)}
 VDDS vdd_sampler 0 {vdd*(1-search_on)}
 VDDP vdd_prescaler 0 {vdd*(1-search_on)}
 
+* mismatch-free ring for the Vc search
+VSEARCH_DD search_vdd 0 {vdd*search_on}
+VSEARCH_VC search_vc 0 {vc_search}
+VSEARCH_EN search_en_source 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
+RSEARCH_EN search_en_source search_en 50
+XSEARCH search_vc search_en search_p0 search_n0 search_vdd 0 vc_search_ring
+
 * drive Vc through the buffer and 1 mm of line
 VVCIN vcin_source 0 {vc_search}
 RVCIN vcin_source vcin 50

@@ -38,6 +38,84 @@ Vc buffer
      - ngspice's operating point with the kit's models under the HSPICE compatibility mode.
      - A slow transient ramp of 10 mV/us replaces the DC sweep.
 
+Ring core
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With all four tails gated, the low nodes floated up by 0.25 V in the hold, and the first
+       period ran 4.7% long.
+     - The clamps released before the tails engaged, and the EN driver was heavily loaded.
+     - The tails of stages 0, 2 and 3 stay on, and only stage 1 is gated.
+   * - The ring never started from one search trial at 0.99 V at tt.
+     - The gated stage 1 had a second DC solution, with both outputs of stage 0 high joining P1
+       to N1 through its pair.
+     - A half-strength clamp on N0, checked from a forced common-mode start at every corner
+       across the Vc window.
+   * - The 1 ns Vc at ff was 1.65 V, above the 1.53 V end of the window.
+     - The fixed pull-ups alone nearly reached 1 GHz at ff.
+     - Triode devices at 1 um length, a narrower cross-coupled pair and Vc loads of 1.75 um.
+   * - Phase steps alternated between 130 ps and 120 ps.
+     - The P-side clamp's inner node carried about 2 fF more than the N side's.
+     - Identical node-facing clamp devices, with the N clamp weakened by a series device
+       underneath.
+   * - At ss the first period was 3.06% long.
+     - ss gate delay in the EN drivers and extra load on ENB.
+     - Less load on ENB and stronger driver devices.
+   * - A search from one distant point left a 0.25% period error at ff.
+     - A secant from far away overshoots on the curved tuning law.
+     - A bracketing fourth trial and a quadratic fit through the last three.
+   * - The DNL vernier bunched its samples, and at ss left 27 of 128 latch outputs stale.
+     - A fixed WIN period missed the period moved by mismatch, and half-period WIN left too
+       little time to resolve.
+     - The run measures its own period first, and samples once per period plus 1/64 with WIN
+       low for 0.35 ns.
+   * - Codes near boundaries swapped by about 6 ps in the DNL bench.
+     - Latch kickback slows the ring by about 1.2% under repeated sampling.
+     - A code density weighted by each sample's phase cell.
+
+Sampler and prescaler
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A TSPC stage drew 387 uA while CLK was low.
+     - Its y-node reset fought the clocked precharge.
+     - A CLK-gated device in series with the reset.
+   * - The D-path converter copy drew up to 200 uA.
+     - N was high while WIN was high, so the converter conducted all the time.
+     - Inputs swapped so that N is low while WIN is high, and a footer opened by HALT.
+   * - The SR latches sat metastable at the operating point.
+     - The bench started with WIN high.
+     - The bench starts with WIN low.
+   * - The sampling delay of the phase latches was 1.3 LSB.
+     - The first clock inverter gave a 75 ps edge.
+     - One skewed inverter drives the sample clock, giving about 0.8 LSB.
+   * - HALT came before the PB outputs (margin -1.3 LSB).
+     - The SR latch and output inverter lagged the decision by 100 ps to 130 ps.
+     - A longer halt chain and wider NAND PMOS.
+   * - D - t_p reached -0.1 LSB at ff, then 4 + t_p - D reached 0.46 LSB at ss.
+     - Part of t_p is the ring converter's slope-limited delay, which does not track gate delay.
+     - D re-centred by its inverter count and last inverter size.
+   * - 4 - t_p was about 0.7 LSB at ss.
+     - t_p is long (2.2 LSB to 2.4 LSB at tt) because of the ring converter.
+     - The PA latches are clocked two inverters after the phase latches.
+   * - The vernier of the sampler bench did not cover the period, and PA1 and PB1 were never
+       bounded.
+     - Stops kick the ring and lengthen its period, and the second train kept the same prescaler
+       bit.
+     - The period is measured under stops, and the second train is offset by half a step.
+
 Control logic
 -------------
 
@@ -72,6 +150,9 @@ Build
    * - Failure
      - Cause
      - Fix
+   * - Any ``.if`` in a deck with the kit's models gave "Undefined parameter" errors.
+     - ngspice 45 with the SKY130 models.
+     - The benches use no ``.if``.
    * - ngspice's vlnggen wrote the co-simulation library as a hidden file named ``.so``.
      - vlnggen names the library after the first source ending in ``.v``, and the sources end in
        ``.sv``.
