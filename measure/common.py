@@ -54,6 +54,23 @@ def read_columns(path, columns):
     return rows
 
 
+def value_at(times, values, moment):
+    """Linear interpolation of a waveform at one time."""
+    if not times[0] <= moment <= times[-1]:
+        raise MeasureError(f"time {moment:.4g} s is outside the data")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (moment - times[low]) / span
+
+
 def read_figures(path):
     """Read 'name = value' lines written by a deck; every non-blank line must parse."""
     figures = {}

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from measure.common import MeasureError, emit, read_columns, read_figures, run
+from measure.common import MeasureError, emit, read_columns, read_figures, run, value_at
 
 STEPS_PER_PERIOD = 8
 STEP_PERIODS = 16
@@ -81,24 +81,6 @@ def rising_crossings(times, values, level=0.0):
 
 def falling_crossings(times, values, level):
     return rising_crossings(times, [-value for value in values], -level)
-
-
-def value_at(times, values, moment):
-    """Linear interpolation of values at moment."""
-    if moment < times[0] or moment > times[-1]:
-        raise MeasureError(f"time {moment:.4g} s is outside the data")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span <= 0:
-        return values[low]
-    fraction = (moment - times[low]) / span
-    return values[low] + fraction * (values[high] - values[low])
 
 
 def fine_code(levels, threshold):

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from measure.common import MeasureError, emit, read_figures, run
+from measure.common import MeasureError, emit, read_figures, run, value_at
 
 WAVE_COLUMNS = [
     "time", "s0", "s1", "s2", "s3", "q1d", "q2d", "v(win)", "v(en)", "v(halt)",
@@ -74,23 +74,6 @@ def crossings(time, values, level):
             when = time[index - 1] + fraction * (time[index] - time[index - 1])
             found.append((when, 1 if after >= 0 else -1))
     return found
-
-
-def value_at(time, values, when):
-    """Linear interpolation of a waveform at one time."""
-    if not time[0] <= when <= time[-1]:
-        raise MeasureError(f"time {when:.4g} s outside the run")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    if span <= 0:
-        return values[low]
-    return values[low] + (values[high] - values[low]) * (when - time[low]) / span
 
 
 def ring_steps(waves, start):

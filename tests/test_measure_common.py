@@ -55,3 +55,13 @@ def test_figures_known_and_garbled(tmp_path):
         common.read_figures(str(path))
     with pytest.raises(common.MeasureError):
         common.read_figures(str(tmp_path / "absent.txt"))
+
+
+def test_value_at_interpolates_and_bounds():
+    times = [0.0, 1.0, 3.0]
+    values = [0.0, 2.0, 0.0]
+    assert common.value_at(times, values, 0.5) == pytest.approx(1.0)
+    assert common.value_at(times, values, 2.0) == pytest.approx(1.0)
+    assert common.value_at(times, values, 3.0) == pytest.approx(0.0)
+    with pytest.raises(common.MeasureError):
+        common.value_at(times, values, 3.5)
