@@ -110,6 +110,11 @@ Sampler and prescaler
    * - 4 - t_p was about 0.7 LSB at ss.
      - t_p is long (2.2 LSB to 2.4 LSB at tt) because of the ring converter.
      - The PA latches are clocked two inverters after the phase latches.
+   * - The smallest sampling margin is -0.015 LSB at ff, where D - t_p reads 0.485 LSB.
+     - D is plain gate delay, while the ring converter's part of t_p stays nearly constant in LSB,
+       and the bench reports the lower end of a bracket about 0.5 LSB wide.
+     - Not fixed. Narrowing the last D inverter from 0.7 um to 0.55 um did not move the ff figure
+       (0.484 LSB), so the change was taken back and the row is listed as open.
    * - The vernier of the sampler bench did not cover the period, and PA1 and PB1 were never
        bounded.
      - Stops kick the ring and lengthen its period, and the second train kept the same prescaler
