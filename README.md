@@ -31,7 +31,47 @@ event, so no boundary between the three fields can cause a large error.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one sign-off run, `signoff run signoff/didring.toml -j 8`, of commit
+909481b on an 8-core machine of the kind CI uses. Every circuit figure is from the schematic with
+estimated wire loads, because gro_core is not drawn yet, and every block is transistors. The
+logic runs in ngspice through d_cosim. `python3 scripts/results_table.py` prints these tables from
+a finished run.
+
+| row | limit | result | where |
+|---|---|---|---|
+| mean fine step | 125 ps within 3% | 124.89 ps to 124.97 ps | tt, ss, ff, Vc through the buffer |
+| fine DNL | 0.6 LSB | 0.135 LSB worst | tt, 16 mismatch samples |
+| first period after gate-on | within 3% | 1.49% worst | ss (tt 0.02%) |
+| buffer phase margin | 55 deg or more | 61.7 deg worst | ff, worst of nine Vc points |
+| buffer tracking error | 8 mV | 5.46 mV worst | tt, 30 mismatch samples |
+| bias start-up | 5 us | 0 us (in band before VDD reaches 90%) | tt, ss, ff |
+| active power | 6 mW | 2.07 mW | tt |
+| conversion, 9.3 ns and 2.6 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
+| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB (code 997) | tt |
+| sampling margins (own row) | 0 LSB slack | -0.015 LSB, open | ff (tt 0.50, ss 0.19, mismatch 0.37) |
+| decoded code across F boundaries (own row) | 1 LSB | 1 LSB | tt, ss, ff |
+| start and stop latency match (own row) | 1 LSB | -3 LSB, open | tt, ss, ff |
+| INL on the model, model agreement | 1.5 LSB, 2% | not built | |
+| logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
+
+RUN_VERDICT
+The one planted fault (a Miller capacitor a tenth of its size in vc_buffer) is caught by the phase
+margin row.
+
+| bench | runs | CPU s per run, largest | CPU s, all runs |
+|---|---|---|---|
+| bias_start | 3 | 5 | 13 |
+| buffer_loop | 3 | 7 | 20 |
+| buffer_track | 30 | 3 | 60 |
+| convert | 3 | 279 | 802 |
+| convert_long | 1 | 398 | 398 |
+| dnl | 16 | 185 | 2277 |
+| gate_on | 3 | 139 | 410 |
+| sampler | 5 | 374 | 1830 |
+| step | 3 | 153 | 446 |
+
+The whole run took 104 CPU-minutes, 15 minutes of wall time on 8 cores. About half of the time of
+each bench that searches its Vc through a copy of the ring is spent on that powered-down copy.
 
 ## Set-up and use
 
