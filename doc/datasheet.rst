@@ -116,9 +116,89 @@ same stage-0 sign, so the prescaler sample stays matched to it, and BAD_PHASE is
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from the schematic with estimated wire loads, at the corner's searched Vc, in the
+sign-off run named in the README (commit 909481b). The corners are tt (1.80 V, 27 C), ss (1.62 V,
+-40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Vc for a 1.000 ns period (V)
+     - 0.800
+     - 0.417
+     - 1.262
+   * - Tuning gain (GHz/V)
+     - -1.34
+     - -1.84
+     - -0.85
+   * - Mean fine step, Vc through the buffer (ps)
+     - 124.96
+     - 124.97
+     - 124.89
+   * - First period error after gate-on (%)
+     - 0.02
+     - 1.49
+     - 1.10
+   * - Buffer phase margin, worst of nine Vc points (deg)
+     - 65.6
+     - 67.7
+     - 61.7
+   * - Active power of the IP while converting (mW)
+     - 2.07
+     - 1.47
+     - 2.76
+   * - Conversion code error against ring transitions (LSB)
+     - 1
+     - 1
+     - 1
+   * - Code minus the DET-to-WIN interval (LSB)
+     - -3
+     - -3
+     - -3
+
+The fine DNL is 0.135 LSB at worst over 16 mismatch samples at tt, and the buffer tracking error is
+5.46 mV at worst over 30 mismatch samples at tt. The code error of 1 LSB comes from stops that land
+within the phase latches' aperture after the sample clock edge, where a ring transition that is
+still resolving is counted.
+
+The held ring draws an idle current of about 0.8 mA at tt, because the tails of three stages stay
+on to hold every node near its running level. The Vc buffer draws 144 uA at tt.
+
+The code reads 3 LSB under the DET-to-WIN interval, because DET reaches the ring through the logic
+and the EN driver while WIN reaches the latches through one inverter. This offset is not corrected
+in the IP yet, so you must remove it in the system if absolute range matters.
 
 Error budget
 ------------
 
-ERROR_BUDGET
+The datasheet's budget lines are to be measured from block runs. Those measured so far are
+listed with the bench that gave them. The rest wait for the model and the noise bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget
+     - Measured
+   * - Ring and latch mismatch, as fine DNL
+     - 0.05 LSB and 0.02 LSB
+     - 0.135 LSB DNL in total over 16 samples (dnl, tt); not separated yet
+   * - Buffer offset through the tuning gain
+     - 5 mV, 1.0% of the step
+     - 3 sigma offset 4.0 mV (buffer_track, 30 samples, tt), 0.54% at the tt gain
+   * - Vc droop at gate-on
+     - 5 mV
+     - 0.24 mV at worst (gate_on)
+   * - Start-state error
+     - 15 ps
+     - 14.9 ps at ss, -10.9 ps at ff (gate_on, the whole first-period error)
+   * - Supply sensitivity
+     - 0.5%
+     - not measured yet
+   * - Jitter and Vc noise at 100 ns
+     - 0.15 and 0.2 LSB rms
+     - not measured yet (the noise bench is not built)

@@ -20,13 +20,13 @@ bench, row or test that covers the finding in this tree, or says that the part i
        pair conducts for VCIN between about 0.52 V and 0.94 V, and a two-diode class-AB bias stack
        needs about 2.1 V.
      - Low-Vt input pairs and a low-Vt class-AB bias stack.
-     - buffer_track prints both input-pair tail currents over the Vc range at every corner, and they overlap at ss. bias_start runs at every corner (row bias_startup).
+     - buffer_track prints the largest current that both input-pair tails carry at once, held above 0.5 uA at every corner by the project's row buffer_pair_overlap. bias_start runs at every corner (row bias_startup).
    * - R2
      - serious
      - Where both pairs conduct, the input gm doubles and a loop set to 60 deg on one pair drops to
        about 41 deg.
      - Tail-current steering holds the input gm within 15% over the range.
-     - buffer_loop gives the worst phase margin over nine VCIN points at every corner (row buffer_phase_margin). buffer_track prints the input gm spread, which is within 15% without mismatch at every corner, but one ss mismatch sample reached 21.7% in a design run; that budget line is still open.
+     - buffer_loop gives the worst phase margin over nine VCIN points at every corner (row buffer_phase_margin). buffer_track prints the input gm spread, which was within 15% without mismatch at every corner in design runs, but one ss mismatch sample reached 21.7%; that budget line is still open, and the sign-off run's mismatch samples are at tt only.
    * - R3
      - serious
      - At ss the standard-Vt Vc loads turn off above about 0.72 V, and 1 GHz needs a tuning gain
@@ -46,7 +46,7 @@ bench, row or test that covers the finding in this tree, or says that the part i
        and ff, and PA at F = 7 was taken only t_p before a prescaler change.
      - Six margins relative to t_p at every corner and mismatch sample, D built from the DTS and
        TSPC cell types, each nominal at the geometric middle of its window.
-     - The sampler bench steps the stop event across F = 7 to 0 and F = 3 to 4 at every corner, and in two mismatch samples at tt (the project's rows sampler_margin, sampler_margin_mismatch and sampler_code). Mismatch at ss and ff is not run in CI.
+     - The sampler bench steps the stop event across F = 7 to 0 and F = 3 to 4 at every corner, and in two mismatch samples at tt (the project's rows sampler_margin, sampler_margin_mismatch and sampler_code). sampler_margin is open at ff (-0.015 LSB) and listed in signoff/pending. Mismatch at ss and ff is not run in CI.
    * - R6
      - serious
      - With the C-1 and CM-1 offsets, codes 1000 to 1023 need C = 32, so a 5-bit counter wraps and
@@ -78,7 +78,7 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - The bench costs left no margin in CI, and every run repeats the Vc search.
      - An in-process secant search of at most four trials, faults aimed at short benches, a cap of
        160 CPU-minutes.
-     - buffer_track prints both input-pair tail currents over the Vc range at every corner, and they overlap at ss. bias_start runs at every corner (row bias_startup).0
+     - buffer_track prints the largest current that both input-pair tails carry at once, held above 0.5 uA at every corner by the project's row buffer_pair_overlap. bias_start runs at every corner (row bias_startup).0
    * - S1
      - serious
      - At ss a Q1 edge can reach the counters after the stop event, because HALT must still pass
