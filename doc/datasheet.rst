@@ -117,7 +117,7 @@ Performance
 -----------
 
 All figures are from the schematic with estimated wire loads, at the corner's searched Vc, in the
-sign-off run named in the README (commit 909481b). The corners are tt (1.80 V, 27 C), ss (1.62 V,
+sign-off run named in the README (the CI run of commit 191d777). The corners are tt (1.80 V, 27 C), ss (1.62 V,
 -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 .. list-table::

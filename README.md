@@ -31,10 +31,10 @@ event, so no boundary between the three fields can cause a large error.
 
 ## Results
 
-The figures below come from one sign-off run, `signoff run signoff/didring.toml -j 8`, of commit
-909481b on an 8-core machine of the kind CI uses. Every circuit figure is from the schematic with
-estimated wire loads, because gro_core is not drawn yet, and every block is transistors. The
-logic runs in ngspice through d_cosim. `python3 scripts/results_table.py` prints these tables from
+The figures below come from one run of `.ci/run` in a fresh clone of commit 191d777, with an
+empty home folder, on an 8-core machine of the kind CI uses. Every circuit figure is from the
+schematic with estimated wire loads, because gro_core is not drawn yet, and every block is
+transistors. The logic runs in ngspice through d_cosim. `python3 scripts/results_table.py` prints these tables from
 a finished run.
 
 | row | limit | result | where |
@@ -44,6 +44,7 @@ a finished run.
 | first period after gate-on | within 3% | 1.49% worst | ss (tt 0.02%) |
 | buffer phase margin | 55 deg or more | 61.7 deg worst | ff, worst of nine Vc points |
 | buffer tracking error | 8 mV | 5.46 mV worst | tt, 30 mismatch samples |
+| both buffer input pairs conducting (own row) | 0.5 uA | 2.86 uA worst | ss (tt and ff higher) |
 | bias start-up | 5 us | 0 us (in band before VDD reaches 90%) | tt, ss, ff |
 | active power | 6 mW | 2.07 mW | tt |
 | conversion, 9.3 ns and 2.6 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
@@ -54,24 +55,26 @@ a finished run.
 | INL on the model, model agreement | 1.5 LSB, 2% | not built | |
 | logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
 
-RUN_VERDICT
+The run's verdict is SIGNOFF OPEN: every row that fails is in `signoff/pending`, with its reason.
 The one planted fault (a Miller capacitor a tenth of its size in vc_buffer) is caught by the phase
 margin row.
 
 | bench | runs | CPU s per run, largest | CPU s, all runs |
 |---|---|---|---|
-| bias_start | 3 | 5 | 13 |
-| buffer_loop | 3 | 7 | 20 |
-| buffer_track | 30 | 3 | 60 |
-| convert | 3 | 279 | 802 |
-| convert_long | 1 | 398 | 398 |
-| dnl | 16 | 185 | 2277 |
-| gate_on | 3 | 139 | 410 |
-| sampler | 5 | 374 | 1830 |
-| step | 3 | 153 | 446 |
+| bias_start | 3 | 4 | 12 |
+| buffer_loop | 3 | 8 | 22 |
+| buffer_track | 33 | 3 | 74 |
+| convert | 3 | 248 | 713 |
+| convert_long | 1 | 375 | 375 |
+| dnl | 16 | 200 | 3092 |
+| gate_on | 3 | 146 | 428 |
+| sampler | 5 | 364 | 1743 |
+| step | 3 | 213 | 610 |
 
-The whole run took 104 CPU-minutes, 15 minutes of wall time on 8 cores. About half of the time of
-each bench that searches its Vc through a copy of the ring is spent on that powered-down copy.
+The benches took 118 CPU-minutes in all, and the whole of `.ci/run` took 18 minutes of wall time
+on 8 cores. A bench that searches its Vc through a copy of the ring also simulates that copy,
+powered down, for the whole run. In a design run of the sampler bench at tt, a copy with gate
+loads only cut the run from 351 s to 214 s, but it found a different Vc, so it is not used.
 
 ## Set-up and use
 
