@@ -145,6 +145,29 @@ Control logic
        simulation.
      - The decode test raises HALT after time zero, as the sampler does at power-up.
 
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every measurement of the first convert run failed.
+     - The supply value was read as a control vector, but it is a netlist parameter.
+     - The bench measures the supply node at 5 ns and takes half of it as the threshold.
+   * - The convert bench at ss stopped with a time step too small at the very end of the run.
+     - The end of the run (110 ns) fell exactly on the start of a CLK edge.
+     - The runs end off the CLK edges (111 ns and 185.5 ns), and the include says why.
+   * - The convert, convert_long and sampler benches failed with no vector search_vdd.
+     - The Vc search include stopped placing its own ring copy, and those benches still relied on it.
+     - Each bench that drives Vc through the buffer places the mismatch-free copy itself.
+   * - ``make convert`` stopped with an error although both conversion rows were met.
+     - ``signoff sim`` exits non-zero when any row of the bench misses, the open latency row included.
+     - The target is judged by the two conversion rows that signoff prints.
+
 Build
 -----
 
