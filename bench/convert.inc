@@ -5,7 +5,7 @@
 * and then includes this file. The second window may lie past tstop. Keep tstop off the CLK
 * edges (2 ns and 6 ns plus multiples of 8 ns): a source edge that starts exactly at the end of
 * the run stops ngspice with a time step too small.
-* The stop event of the ring count is the sample clock at the latches (xdut.xsamp.ck rising).
+* The stop event of the ring count is the sample clock at the latches (xdut.ck rising).
 
 .param t_in = 100p
 .param t_logic = 200p
@@ -78,7 +78,7 @@ XEN en_logic en_ip vddl 0 logic_driver
 set num_threads=1
 
 * Run the conversions
-save v(vdd) v(en_ip) v(win) v(det) v(valid) v(ovf) v(nohit) v(xdut.xsamp.ck) i(VDD)
+save v(vdd) v(en_ip) v(win) v(det) v(valid) v(ovf) v(nohit) v(xdut.ck) i(VDD)
 + v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 tran 20p $tstop
@@ -91,7 +91,7 @@ let k = 1
 while k le $windows
   set window = "w$&k"
   meas tran t_en when v(en_ip)=half rise=$&k
-  meas tran t_stop when v(xdut.xsamp.ck)=half rise=$&k
+  meas tran t_stop when v(xdut.ck)=half rise=$&k
   meas tran t_det when v(det)=half rise=$&k
   meas tran t_win when v(win)=half fall=$&k
   meas tran t_valid when v(valid)=half rise=$&k

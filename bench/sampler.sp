@@ -32,7 +32,8 @@ XLINE vcb vc vc_line
 * ring, prescaler and sampler
 XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
 XPRE dts0 en q1 q2 vdd_prescaler 0 prescaler
-XSAMP win p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd_sampler 0 sampler
+XCK win ck vdd_sampler 0 sampler_inv wn=2 wp=16
+XSAMP ck p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd_sampler 0 sampler
 
 * load every logic pin with one inverter
 XLEN en vdd 0 logic_load

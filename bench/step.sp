@@ -15,12 +15,12 @@ RCIN vcin_source vcin 50
 VEN en_source 0 pulse(0 {vdd*(1-search_on)} 1n 50p 50p 100n 200n)
 REN en_source en 50
 
-* buffer, line, ring with its prescaler and sampler; the window stays open
+* buffer, line, ring with its prescaler and sampler; the sample clock stays low
 XBUF vcin vcb vdd 0 vc_buffer
 XLINE vcb vc vc_line
 XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vddc 0 gro_core
 XPRE dts0 en q1 q2 vdd 0 prescaler
-XSAMP vdd p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
+XSAMP 0 p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
 
 * mismatch-free ring for the Vc search
 VSEARCH_DD search_vdd 0 {vdd*search_on}

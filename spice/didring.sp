@@ -17,7 +17,10 @@ XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
 * coarse prescaler
 XPRE DTS0 EN Q1 Q2 VDD VSS prescaler
 
+* sample clock, one skewed inverter for a short sampling latency
+XCK WIN CK VDD VSS sampler_inv wn=2 wp=16
+
 * phase and prescaler samplers, halt delay
-XSAMP WIN P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
+XSAMP CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
 
 .ends didring

@@ -62,7 +62,7 @@ XMP7R O ROB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 
 * differential-to-single converter, a copy of the ring's with a footer on the N side
 * The N branch conducts whenever N is high. The footer opens once HALT rises, so the copy
-* draws no current while the ring runs (WIN high) nor after a stop.
+* draws no current while the ring runs (CK low) nor after a stop.
 .subckt sampler_dts P N OUT ENF VDD VSS
 XDA x N f VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDF f ENF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XDA, so it adds little delay
@@ -73,10 +73,10 @@ XI1 OUT o VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 XI2 OUT o VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends
 
-.subckt sampler WIN P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS
+.subckt sampler CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS
 
-* sample clock, one stage to keep the sampling latency short
-XCK WIN CK VDD VSS sampler_inv wn=2 wp=16 $ skewed for the rising edge, 60 fF of latch clocks
+* reset of the delay copies, high while CK is low
+XCKR CK CKR VDD VSS sampler_inv wn=0.5 wp=1
 
 * phase latches
 XF0 P0 N0 CK F0 VDD VSS sampler_latch
@@ -97,12 +97,12 @@ XPB0 Q1 Q1B CKD PB0 VDD VSS sampler_latch
 XPB1 Q2 Q2B CKD PB1 VDD VSS sampler_latch
 
 * PB delay D, a converter and a TSPC stage as in the t_p path, then nine inverters
-* The TSPC copy has D tied high, so its output falls on the clock. WIN resets it directly
+* The TSPC copy has D tied high, so its output falls on the clock. CKR resets it directly
 * rather than through the converter, so that stops can follow each other 2 ns apart.
 XCKB CK CKB VDD VSS sampler_inv wn=0.5 wp=1
 XDD CKB CK DOUT H10 VDD VSS sampler_dts
 XDI DOUT DCLK VDD VSS sampler_inv wn=0.5 wp=1
-XDT DCLK VDD DO WIN CK VDD VSS sampler_tspc
+XDT DCLK VDD DO CKR CK VDD VSS sampler_tspc
 XDB1 DO D1 VDD VSS sampler_inv wn=0.5 wp=1 $ minimum inverters, about 0.2 LSB each
 XDB2 D1 D2 VDD VSS sampler_inv wn=0.5 wp=1
 XDB3 D2 D3 VDD VSS sampler_inv wn=0.5 wp=1
@@ -114,7 +114,7 @@ XDB8 D7 D8 VDD VSS sampler_inv wn=0.5 wp=1
 XDB9 D8 CKD VDD VSS sampler_inv wn=0.7 wp=1.4 $ drives two latch clocks, sized to set D
 
 * halt delay, a second TSPC copy and eleven inverters after CKD
-XHT CKD VDD HO WIN CK VDD VSS sampler_tspc
+XHT CKD VDD HO CKR CK VDD VSS sampler_tspc
 XHB1 HO H1 VDD VSS sampler_inv wn=0.5 wp=1
 XHB2 H1 H2 VDD VSS sampler_inv wn=0.5 wp=1
 XHB3 H2 H3 VDD VSS sampler_inv wn=0.5 wp=1
