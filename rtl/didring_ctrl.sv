@@ -3,14 +3,15 @@
 module didring_ctrl (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       det,
     input  logic       win,
+    input  logic       en,
     input  logic       halt,
     input  logic       q1,
     input  logic [3:0] phase,
     input  logic [1:0] pa,
     input  logic [1:0] pb,
-    output logic       en,
+    output logic       arm,
+    output logic       clr,
     output logic [9:0] code,
     output logic       valid,
     output logic       ovf,
@@ -22,15 +23,11 @@ module didring_ctrl (
   localparam logic [5:0] COUNT_MAX = 6'd63;
 
   logic       reset;
-  logic       clear;
   logic       flush;
-  logic       stop;
-  logic       busy;
-  logic       armed;
+  logic       ready;
   logic       closed;
   logic       overrun;
   logic       hit;
-  logic       start_ok;
   logic [5:0] count;
   logic [5:0] count_mid;
   logic       taken;
@@ -39,43 +36,30 @@ module didring_ctrl (
   logic [1:0] pb_held;
   logic [5:0] count_held;
   logic [5:0] count_mid_held;
-  logic [1:0] armed_sync;
+  logic [1:0] win_sync;
   logic [1:0] taken_sync;
   logic [1:0] overrun_sync;
 
   assign reset = !rst_n;
-  assign flush = reset | clear;
-  assign stop  = reset | halt;
+  assign flush = reset | clr;
 
-  // Arm on WIN rising once the previous result is read out
-  always_ff @(posedge win or posedge flush)
-    if (flush) busy <= 1'b0;
-    else       busy <= 1'b1;
-
-  always_ff @(posedge win or posedge flush)
-    if (flush) armed <= 1'b0;
-    else       armed <= armed | !busy;
-
-  // A window that opens while busy, or during the clear, is ignored and flagged
-  always_ff @(posedge win or posedge reset)
-    if (reset) overrun <= 1'b0;
-    else       overrun <= busy | clear;
+  // ARM gates DET in start_stop. It rises after a readout while WIN is low and falls as soon
+  // as WIN falls, so the start edge never waits on this logic.
+  assign arm = ready & !closed;
 
   always_ff @(negedge win or posedge flush)
     if (flush) closed <= 1'b0;
-    else       closed <= armed;
+    else       closed <= arm;
 
-  assign start_ok = armed & !closed & win;
+  // A window that opens while ARM is low is ignored and flagged
+  always_ff @(posedge win or posedge reset)
+    if (reset) overrun <= 1'b0;
+    else       overrun <= !arm;
 
-  // Start on the first DET edge of an armed window
-  // HALT clears EN asynchronously, so the ring stops the halt delay after the stop event.
-  always_ff @(posedge det or posedge stop)
-    if (stop) en <= 1'b0;
-    else      en <= en | start_ok;
-
-  always_ff @(posedge det or posedge flush)
+  // The hit flag follows the ring's own enable
+  always_ff @(posedge en or posedge flush)
     if (flush) hit <= 1'b0;
-    else       hit <= hit | start_ok;
+    else       hit <= 1'b1;
 
   // Count prescaler cycles while the ring runs
   always_ff @(posedge q1 or posedge flush)
@@ -87,9 +71,8 @@ module didring_ctrl (
     else if (en) count_mid <= count;
 
   // Hold the samples and counts of the armed window at HALT
-  // A later window can close before the readout, and its samples must not replace these.
-  // The counts are held here too, because the selected count is stable only for 16 LSB + t_p after
-  // the stop event and EN reaches the counter enables later than HALT does.
+  // The counts are held here too, because the selected count is stable only for 16 LSB + t_p
+  // after the stop event and EN reaches the counter enables later than HALT does.
   always_ff @(posedge halt or posedge flush)
     if (flush) begin
       taken          <= 1'b0;
@@ -108,13 +91,14 @@ module didring_ctrl (
     end
 
   // Synchronise the window state to the system clock
+  // WIN's synchroniser resets high, so that arming after a reset waits until WIN is seen low.
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      armed_sync   <= '0;
+      win_sync     <= '1;
       taken_sync   <= '0;
       overrun_sync <= '0;
     end else begin
-      armed_sync   <= {armed_sync[0], armed};
+      win_sync     <= {win_sync[0], win};
       taken_sync   <= {taken_sync[0], taken};
       overrun_sync <= {overrun_sync[0], overrun};
     end
@@ -172,14 +156,18 @@ module didring_ctrl (
                    : ovf_next ? 10'd1023
                    : {cycles[4:0], prescale, fine};
 
-  // Read out, then clear the counters
-  typedef enum logic [1:0] {IDLE, BUSY, CLEAR} state_t;
+  // Read out, clear the stop copy and the counters, and arm at once while WIN is low
+  // READ and HOLD let the synchronised taken flag of the cleared window drain before the next
+  // readout can start. A window that was open at the readout is ignored; the clear after it
+  // falls empties the stop copy that its close has set.
+  typedef enum logic [1:0] {IGNORED, READ, HOLD, ARMED} state_t;
   state_t state;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      state     <= IDLE;
-      clear     <= 1'b0;
+      state     <= IGNORED;
+      ready     <= 1'b0;
+      clr       <= 1'b0;
       valid     <= 1'b0;
       code      <= '0;
       ovf       <= 1'b0;
@@ -188,24 +176,32 @@ module didring_ctrl (
       short_gap <= 1'b0;
     end else begin
       valid     <= 1'b0;
-      clear     <= 1'b0;
+      clr       <= 1'b0;
       short_gap <= overrun_sync[1];
 
       case (state)
-        IDLE:
-          if (armed_sync[1]) state <= BUSY;
-        BUSY:
+        ARMED:
           if (taken_sync[1]) begin
             valid     <= 1'b1;
             nohit     <= !hit;
             code      <= hit ? code_next : 10'd0;
             ovf       <= hit && ovf_next;
             bad_phase <= hit && fine_bad;
-            clear     <= 1'b1;
-            state     <= CLEAR;
+            clr       <= 1'b1;
+            ready     <= !win_sync[1];
+            if (win_sync[1]) state <= IGNORED;
+            else             state <= READ;
           end
+        READ:
+          state <= HOLD;
+        HOLD:
+          state <= ARMED;
         default:
-          state <= IDLE;
+          if (!win_sync[1]) begin
+            clr   <= 1'b1;
+            ready <= 1'b1;
+            state <= READ;
+          end
       endcase
     end
 

@@ -8,10 +8,11 @@ module didring_ctrl_tb;
   localparam realtime T_P       = 175.0;
   localparam realtime D_DELAY   = 350.0;
   localparam realtime HALT_DLY  = 750.0;
+  localparam realtime HALT_FALL = 2000.0;
   localparam realtime CLK_HALF  = 4000.0;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b1;
+  logic       rst_n = 1'b0;
   logic       det = 1'b0;
   logic       win = 1'b0;
   logic       halt = 1'b0;
@@ -19,7 +20,9 @@ module didring_ctrl_tb;
   logic [3:0] phase = 4'b0001;
   logic [1:0] pa = 2'b00;
   logic [1:0] pb = 2'b00;
-  logic       en;
+  logic       en = 1'b0;
+  logic       arm;
+  logic       clr;
   logic [9:0] code;
   logic       valid;
   logic       ovf;
@@ -30,6 +33,12 @@ module didring_ctrl_tb;
   didring_ctrl dut (.*);
 
   always #(CLK_HALF) clk = ~clk;
+
+  // Start flip-flop model: set-only on DET while WIN and ARM are high, cleared by HALT and RST_N
+  always @(posedge det)
+    if (win && arm && !halt && rst_n) en <= 1'b1;
+
+  always @(posedge halt or negedge rst_n) en <= 1'b0;
 
   // Ring and prescaler model
   realtime start_time;
@@ -92,22 +101,33 @@ module didring_ctrl_tb;
     q1 = 1'b0;
   end
 
+  // Stop copy and sampler model: WIN falling sets the copy unless it is still set, and the
+  // copy holds CK and HALT high until CLR or RST_N
   bit debug = 0;
-  // Sampler model
-  always @(negedge win) begin
-    realtime elapsed;
-    int steps;
-    elapsed = running ? $realtime - start_time : 0.0;
-    steps = $rtoi(elapsed / LSB);
-    phase <= forced_pattern >= 0 ? forced_pattern[3:0] : johnson(steps % 8);
-    pa <= prescale_bits(prescale_state(elapsed));
-    pb <= prescale_bits(prescale_state(elapsed + D_DELAY));
-    halt <= #(HALT_DLY) 1'b1;
-    if (debug) $display("sample %0t: elapsed %0.1f steps %0d phase %b pa %b pb %b", $realtime, elapsed, steps, johnson(steps % 8), prescale_bits(prescale_state(elapsed)), prescale_bits(prescale_state(elapsed + D_DELAY)));
-  end
+  logic stop_copy = 1'b0;
 
+  always @(posedge clr or negedge rst_n)
+    if (stop_copy) begin
+      stop_copy = 1'b0;
+      halt <= #(HALT_FALL) 1'b0;
+    end
 
-  always @(posedge win) halt <= #(HALT_DLY) 1'b0;
+  always @(negedge win)
+    if (!stop_copy && rst_n) begin
+      realtime elapsed;
+      int steps;
+      stop_copy = 1'b1;
+      elapsed = running ? $realtime - start_time : 0.0;
+      steps = $rtoi(elapsed / LSB);
+      phase <= forced_pattern >= 0 ? forced_pattern[3:0] : johnson(steps % 8);
+      pa <= prescale_bits(prescale_state(elapsed));
+      pb <= prescale_bits(prescale_state(elapsed + D_DELAY));
+      halt <= #(HALT_DLY) 1'b1;
+      if (debug)
+        $display("sample %0t: elapsed %0.1f steps %0d phase %b", $realtime, elapsed, steps,
+                 johnson(steps % 8));
+    end
+
 
   // Result checker
   string expected_label[$];
@@ -186,16 +206,16 @@ module didring_ctrl_tb;
     static int bad_table [8][2] = '{'{4'b0101, 1}, '{4'b1001, 1}, '{4'b1011, 2}, '{4'b1101, 2},
                              '{4'b0110, 5}, '{4'b1010, 5}, '{4'b0010, 6}, '{4'b0100, 6}};
 
-    // Check the outputs after reset
-    #(500.0);
-    halt = 1'b1;
-    #(500.0);
-    rst_n = 1'b0;
+    // Check the outputs during reset, then arm
     #(20000.0);
     checks++;
-    if ($isunknown({en, code, valid, ovf, nohit, bad_phase, short_gap})) fail($sformatf("reset: unknown output %b %b %b %b %b %b %b", en, code, valid, ovf, nohit, bad_phase, short_gap));
+    if ($isunknown({arm, clr, code, valid, ovf, nohit, bad_phase, short_gap}))
+      fail($sformatf("reset: unknown output %b %b %b %b %b %b %b %b", arm, clr, code, valid, ovf,
+                     nohit, bad_phase, short_gap));
     rst_n = 1'b1;
-    #(20000.0);
+    #(40000.0);
+    checks++;
+    if (arm !== 1'b1) fail("reset: ARM not raised after reset");
 
     // Step the stop event across every fine, prescaler and coarse boundary
     $display("boundaries: 96 steps, 10 ps either side");
@@ -274,6 +294,47 @@ module didring_ctrl_tb;
     convert_interval("after short gap", 9000.0);
     checks++;
     if (short_gap !== 1'b0) fail("after short gap: flag not cleared");
+
+    // Start on a DET 150 ps after WIN rises
+    $display("sequences: early DET, DET echo, reset mid-conversion");
+    expect_result("early DET", ideal_code(100000.0), 1'b0, 1'b0, 1'b0);
+    win = 1'b1;
+    #(150.0);
+    det = 1'b1;
+    #(100000.0);
+    win = 1'b0;
+    det = 1'b0;
+    #(60000.0);
+
+    // Ignore a DET echo 50 ps after WIN falls
+    expect_result("DET echo", ideal_code(20000.0), 1'b0, 1'b0, 1'b0);
+    win = 1'b1;
+    #(2000.0);
+    det = 1'b1;
+    #(20000.0);
+    win = 1'b0;
+    det = 1'b0;
+    #(50.0);
+    det = 1'b1;
+    #(2000.0);
+    det = 1'b0;
+    #(60000.0);
+
+    // Drop a conversion cut by RST_N, then convert again
+    win = 1'b1;
+    #(2000.0);
+    det = 1'b1;
+    #(10000.0);
+    rst_n = 1'b0;
+    #(20000.0);
+    rst_n = 1'b1;
+    #(10000.0);
+    win = 1'b0;
+    det = 1'b0;
+    #(60000.0);
+    checks++;
+    if (en !== 1'b0) fail("reset mid-conversion: EN still set");
+    convert_interval("after reset", 12345.0);
 
     checks++;
     if (expected_code.size() != 0) fail($sformatf("%0d results never came", expected_code.size()));
