@@ -71,6 +71,35 @@ def value_at(times, values, moment):
     return values[low] + (values[high] - values[low]) * (moment - times[low]) / span
 
 
+def crossings(times, values, level=0.0, hysteresis=0.0):
+    """Interpolated crossings of level, as (time, +1 rising or -1 falling).
+
+    With a hysteresis, a crossing counts only once the signal has left the band of that half
+    width on the other side, and its time is the last crossing of level before that.
+    """
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    found = []
+    side = None
+    if values and abs(values[0] - level) > hysteresis:
+        side = 1 if values[0] > level else -1
+    last = None
+    for index in range(1, len(times)):
+        before = values[index - 1] - level
+        after = values[index] - level
+        if (before < 0) != (after < 0):
+            fraction = before / (before - after)
+            last = times[index - 1] + fraction * (times[index] - times[index - 1])
+            if hysteresis <= 0:
+                found.append((last, 1 if after >= 0 else -1))
+        if hysteresis > 0 and abs(after) > hysteresis:
+            now = 1 if after > 0 else -1
+            if side is not None and now != side:
+                found.append((last, now))
+            side = now
+    return found
+
+
 def read_figures(path):
     """Read 'name = value' lines written by a deck; every non-blank line must parse."""
     figures = {}

@@ -11,30 +11,7 @@ HYSTERESIS = 0.05
 
 def zero_crossings(times, values, hysteresis=HYSTERESIS):
     """Times of the zero crossings of a differential signal, each confirmed by leaving a band."""
-    crossings = []
-    state = None
-    for index, value in enumerate(values):
-        if value > hysteresis:
-            level = 1
-        elif value < -hysteresis:
-            level = -1
-        else:
-            continue
-        if state is not None and level != state:
-            crossings.append(_last_zero(times, values, index))
-        state = level
-    return crossings
-
-
-def _last_zero(times, values, index):
-    """Interpolated time of the last sign change before values[index]."""
-    for back in range(index, 0, -1):
-        before, after = values[back - 1], values[back]
-        if (before <= 0.0 < after) or (before >= 0.0 > after):
-            span = after - before
-            fraction = -before / span if span else 0.0
-            return times[back - 1] + fraction * (times[back] - times[back - 1])
-    raise common.MeasureError("a crossing without a sign change")
+    return [time for time, _ in common.crossings(times, values, 0.0, hysteresis)]
 
 
 def ring_steps(times, stages, start, stop):

@@ -4,6 +4,7 @@ import os
 import sys
 
 from measure.common import MeasureError, emit, read_columns, read_figures, run, value_at
+from measure.common import crossings as signal_crossings
 
 STEPS_PER_PERIOD = 8
 STEP_PERIODS = 16
@@ -69,18 +70,13 @@ def first_period_error(en_rise, crossings):
 
 def rising_crossings(times, values, level=0.0):
     """Interpolated times at which values rise through level."""
-    found = []
-    for index in range(1, len(times)):
-        before = values[index - 1] - level
-        after = values[index] - level
-        if before < 0 <= after:
-            fraction = -before / (after - before)
-            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-    return found
+    return [time for time, direction in signal_crossings(times, values, level)
+            if direction > 0]
 
 
 def falling_crossings(times, values, level):
-    return rising_crossings(times, [-value for value in values], -level)
+    return [time for time, direction in signal_crossings(times, values, level)
+            if direction < 0]
 
 
 def fine_code(levels, threshold):

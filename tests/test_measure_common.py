@@ -65,3 +65,28 @@ def test_value_at_interpolates_and_bounds():
     assert common.value_at(times, values, 3.0) == pytest.approx(0.0)
     with pytest.raises(common.MeasureError):
         common.value_at(times, values, 3.5)
+
+
+def test_crossings_both_directions():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [-1.0, 3.0, 1.0, -3.0]
+    found = common.crossings(times, values)
+    assert found == [(pytest.approx(0.25), 1), (pytest.approx(2.25), -1)]
+
+
+def test_crossings_level():
+    times = [0.0, 1.0, 2.0]
+    values = [0.0, 1.8, 0.0]
+    assert common.crossings(times, values, 0.9) == [(pytest.approx(0.5), 1), (pytest.approx(1.5), -1)]
+
+
+def test_crossings_hysteresis_ignores_ripple():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [-1.0, 0.02, -0.02, 0.03, 1.0]
+    assert common.crossings(times, values, 0.0, 0.05) == [(pytest.approx(2.4), 1)]
+    assert len(common.crossings(times, values)) == 3
+
+
+def test_crossings_garbled():
+    with pytest.raises(common.MeasureError):
+        common.crossings([0.0, 1.0], [1.0])
