@@ -78,7 +78,7 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - The bench costs left no margin in CI, and every run repeats the Vc search.
      - An in-process secant search of at most four trials, faults aimed at short benches, a cap of
        160 CPU-minutes.
-     - buffer_track prints the largest current that both input-pair tails carry at once, held above 0.5 uA at every corner by the project's row buffer_pair_overlap. bias_start runs at every corner (row bias_startup).0
+     - Every bench prints its own CPU time (cpu_time_s), and the README keeps the table of measured times from the last CI run. The Vc search is an in-process secant of four trials with a quadratic fit, and the planted faults aim at buffer_loop.
    * - S1
      - serious
      - At ss a Q1 edge can reach the counters after the stop event, because HALT must still pass
