@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim/didring_ctrl.so
 RTL := rtl/didring_ctrl.sv rtl/didring_ctrl_cosim.sv
 
-.PHONY: all setup cosim unit decode test signoff pending convert clean
+.PHONY: all setup cosim unit decode test signoff pending convert mismatch clean
 
 all: test
 
@@ -61,6 +61,10 @@ convert: setup cosim
 	@grep -q '^row conversion, met' build/convert_tt.log
 	@grep -q '^row conversion_full_scale, met' build/convert_long_tt.log
 	@echo "convert: both conversion rows met at tt"
+
+# Long mismatch sweep at tt, ss and ff, recorded in doc/mismatch.rst
+mismatch: setup
+	sh scripts/mismatch
 
 clean:
 	rm -rf build
