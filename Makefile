@@ -49,18 +49,9 @@ pending:
 
 test: setup unit decode signoff pending
 
-# Convert a few known intervals on the whole circuit at the typical corner
-# signoff sim exits non-zero when any row of the bench misses, open rows included, so the job
-# is judged by the two conversion rows that signoff prints.
+# Convert known intervals across the range at tt, ss and ff, recorded in doc/convert.rst
 convert: setup cosim
-	mkdir -p build
-	-signoff sim signoff/didring.toml convert --corner tt | tee build/convert_tt.log
-	-signoff sim signoff/didring.toml convert_long --corner tt | tee build/convert_long_tt.log
-	@grep -h '^window' build/signoff/didring.sim.convert/spec/convert/tt/post.log \
-	  build/signoff/didring.sim.convert_long/spec/convert_long/tt/post.log
-	@grep -q '^row conversion, met' build/convert_tt.log
-	@grep -q '^row conversion_full_scale, met' build/convert_long_tt.log
-	@echo "convert: both conversion rows met at tt"
+	sh scripts/convert_record
 
 # Long mismatch sweep at tt, ss and ff, recorded in doc/mismatch.rst
 mismatch: setup

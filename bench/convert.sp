@@ -4,17 +4,21 @@ didring conversion across coarse boundaries
 .include bench/vc_line.inc
 .include bench/logic_io.inc
 
-* two windows, 9.3 ns and 2.6 ns, the second at the shortest WIN low time after the readout
+* three windows, 9.3 ns, 2.6 ns and 0.3 ns; the second and third open about 3.2 CLK cycles
+* after the previous window closes, and after its readout
 .param t_win1 = 20n
 .param t_det1 = 23n
 .param t_int1 = 9.3n
-.param t_win2 = 70n
-.param t_det2 = 72n
+.param t_win2 = 60n
+.param t_det2 = 62n
 .param t_int2 = 2.6n
+.param t_win3 = 90n
+.param t_det3 = 92n
+.param t_int3 = 0.3n
 
 .control
-set windows = 2
-set tstop = 111n
+set windows = 3
+set tstop = 119n
 .endc
 
 .include bench/convert.inc

@@ -4,13 +4,16 @@ didring conversion near full scale
 .include bench/vc_line.inc
 .include bench/logic_io.inc
 
-* one window of 125.4 ns, code 1003; the second window lies past the end of the run
+* one window of 125.4 ns, code 1003; the other windows lie past the end of the run
 .param t_win1 = 20n
 .param t_det1 = 23n
 .param t_int1 = 125.4n
 .param t_win2 = 400n
 .param t_det2 = 402n
 .param t_int2 = 10n
+.param t_win3 = 500n
+.param t_det3 = 502n
+.param t_int3 = 10n
 
 .control
 set windows = 1

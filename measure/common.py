@@ -54,6 +54,36 @@ def read_columns(path, columns):
     return rows
 
 
+def read_table(path, names):
+    """Read an ngspice wrdata table whose header line must list exactly names."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"missing data file: {error}") from error
+    with handle:
+        header = handle.readline().split()
+        if header != names:
+            raise MeasureError(f"{path}: unexpected columns {header}")
+        columns = [[] for _ in names]
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: value not finite")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path}: no data")
+    return dict(zip(names, columns))
+
+
 def value_at(times, values, moment):
     """Linear interpolation of a waveform at one time."""
     if not times[0] <= moment <= times[-1]:

@@ -59,7 +59,9 @@ def window_errors(folder, figures, windows):
         code = read_code([figures[f"{prefix}c{bit}"] for bit in range(10)], vdd)
         steps = ring_steps(times, stages, figures[prefix + "t_en"], figures[prefix + "t_stop"])
         ideal = int(figures[prefix + "interval"] / LSB)
-        print(f"window {window}: code {code}, ring steps {steps}, interval {ideal} LSB")
+        interval = figures[prefix + "interval"]
+        print(f"window {window}: interval {interval * 1e9:.3f} ns ({ideal} LSB), code {code}, "
+              f"ring steps {steps}, code minus interval {code - ideal} LSB")
         errors.append(abs(code - steps))
         offsets.append(code - ideal)
     return errors, offsets

@@ -90,3 +90,22 @@ def test_crossings_hysteresis_ignores_ripple():
 def test_crossings_garbled():
     with pytest.raises(common.MeasureError):
         common.crossings([0.0, 1.0], [1.0])
+
+
+def test_table_known(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(a)\n0 0.5\n1e-9 1.5\n")
+    table = common.read_table(str(path), ["time", "v(a)"])
+    assert table["v(a)"] == [0.5, 1.5]
+
+
+def test_table_wrong_header(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(b)\n0 0.5\n1e-9 1.5\n")
+    with pytest.raises(common.MeasureError):
+        common.read_table(str(path), ["time", "v(a)"])
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(common.MeasureError):
+        common.read_table(str(tmp_path / "none.txt"), ["time"])
