@@ -1,0 +1,194 @@
+"""Start and stop latency residue from the start_stop bench."""
+import math
+import os
+import sys
+
+from measure.common import MeasureError, emit, read_figures, run, value_at
+from measure.sampler import PHASE_STATE, PRESCALER_STATE, STEP_ORDER, crossings, logic_bit
+
+WAVE_COLUMNS = [
+    "time", "s0", "s1", "s2", "s3", "v(det)", "v(win)", "v(en)", "v(ck)", "v(halt)",
+    "v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)",
+]
+
+CONVERSIONS = 7
+
+# The latch outputs are read this long after each stop, after HALT and before the readout.
+READ_DELAY_S = 1.7e-9
+
+# A decision this close to a ring crossing may go either way, because the latches differ by a
+# picosecond or so; each bracket is widened by it.
+CROSSING_GUARD_S = 2e-12
+
+# The ring's step must agree with the searched 125 ps this closely for the figures to count.
+STEP_NOMINAL_S = 125e-12
+STEP_TOLERANCE = 0.05
+
+
+def read_waves(path):
+    """Read the bench's wrdata table and check its header."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"missing waveform file: {error}") from error
+    with handle:
+        header = handle.readline().split()
+        if header != WAVE_COLUMNS:
+            raise MeasureError(f"{path}: unexpected columns {header}")
+        columns = [[] for _ in WAVE_COLUMNS]
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(WAVE_COLUMNS):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(WAVE_COLUMNS)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path}: no data")
+    return dict(zip(WAVE_COLUMNS, columns))
+
+
+def edges(waves, name, level, direction):
+    return [when for when, sense in crossings(waves["time"], waves[name], level) if sense == direction]
+
+
+def first_after(times, moment, before=math.inf):
+    found = [when for when in times if moment < when < before]
+    return found[0] if found else None
+
+
+def conversion(waves, supply, start, stop, end):
+    """Start time, ring steps, HALT time and latched code of the conversion stopped at stop."""
+    half = supply / 2
+    detect = first_after(edges(waves, "v(det)", half, 1), start, stop)
+    if detect is None:
+        raise MeasureError(f"no DET edge in the window that closes at {stop * 1e9:.3f} ns")
+    enable = first_after(edges(waves, "v(en)", half, 1), detect, end)
+    if enable is None:
+        raise MeasureError(f"EN never rises after the DET edge at {detect * 1e9:.3f} ns")
+    halt = first_after(edges(waves, "v(halt)", half, 1), stop, end)
+    if halt is None:
+        raise MeasureError(f"no HALT after the stop at {stop * 1e9:.3f} ns")
+    disable = first_after(edges(waves, "v(en)", half, -1), enable, end)
+    if disable is None or disable < halt:
+        raise MeasureError(f"EN falls before HALT in the conversion stopped at {stop * 1e9:.3f} ns")
+    read = stop + READ_DELAY_S
+    if not halt < read < end:
+        raise MeasureError(f"HALT at {halt * 1e9:.3f} ns comes after the outputs are read")
+
+    # ring steps while EN is high, in Johnson order from F = 0
+    steps = []
+    for stage in range(4):
+        for when, direction in crossings(waves["time"], waves[f"s{stage}"], 0.0):
+            if enable < when < disable:
+                steps.append((when, stage, direction))
+    steps.sort()
+    if len(steps) < 4:
+        raise MeasureError(f"the ring made only {len(steps)} steps after {enable * 1e9:.3f} ns")
+    for index, (when, stage, direction) in enumerate(steps):
+        if (stage, direction) != STEP_ORDER[index % 8]:
+            raise MeasureError(f"ring step {index} at {when * 1e9:.4f} ns is out of the Johnson order")
+
+    # code from the latches, the prescaler sample chosen by the stage-0 sign
+    bits = {name: logic_bit(value_at(waves["time"], waves[f"v({name})"], read), supply)
+            for name in ("f0", "f1", "f2", "f3", "pa0", "pa1", "pb0", "pb1")}
+    if None in bits.values():
+        raise MeasureError(f"a latch output is unresolved after the stop at {stop * 1e9:.3f} ns")
+    phase = tuple(bits[f"f{stage}"] for stage in range(4))
+    if phase not in PHASE_STATE:
+        raise MeasureError(f"invalid phase pattern {phase} after the stop at {stop * 1e9:.3f} ns")
+    sampled = "pb" if phase[0] else "pa"
+    prescaler = PRESCALER_STATE[(bits[f"{sampled}0"], bits[f"{sampled}1"])]
+    code = prescaler * 8 + PHASE_STATE[phase]
+    return detect, [when for when, _, _ in steps], code
+
+
+def decision_window(records):
+    """Stop latency range, WIN falling to the latches' decision, that fits every count."""
+    low, high = -math.inf, math.inf
+    for record in records:
+        steps, stop, code = record["steps"], record["stop"], record["code"]
+        if code >= len(steps):
+            raise MeasureError(f"the latches counted {code} steps but the ring made {len(steps)}")
+        if code > 0:
+            low = max(low, steps[code - 1] - stop - CROSSING_GUARD_S)
+        high = min(high, steps[code] - stop + CROSSING_GUARD_S)
+    if not low < high:
+        raise MeasureError("no stop latency agrees with every latched count")
+    if math.isinf(low) or math.isinf(high):
+        raise MeasureError("the stop latency is not bounded on both sides")
+    return low, high
+
+
+def measure(folder):
+    figures = read_figures(os.path.join(folder, "start_stop_figures.txt"))
+    for name in ("vdd_v", "idle_current_a"):
+        if name not in figures:
+            raise MeasureError(f"start_stop_figures.txt has no {name}")
+    supply = figures["vdd_v"]
+    if not 1.0 < supply < 2.5:
+        raise MeasureError(f"supply of {supply} V is out of range")
+    waves = read_waves(os.path.join(folder, "start_stop_waves.txt"))
+    half = supply / 2
+
+    # each stop with the WIN rising edge before it and the next one after it
+    opens = edges(waves, "v(win)", half, 1)
+    stops = edges(waves, "v(win)", half, -1)
+    if len(stops) != CONVERSIONS:
+        raise MeasureError(f"{len(stops)} stop events, expected {CONVERSIONS}")
+    records = []
+    for index, stop in enumerate(stops):
+        start = max((when for when in opens if when < stop), default=None)
+        if start is None:
+            raise MeasureError(f"WIN falls at {stop * 1e9:.3f} ns without rising first")
+        end = stops[index + 1] if index + 1 < len(stops) else waves["time"][-1]
+        end = min([when for when in opens if when > stop] + [end])
+        detect, steps, code = conversion(waves, supply, start, stop, end)
+        records.append({"detect": detect, "stop": stop, "steps": steps, "code": code})
+
+    # step size from the settled steps of every conversion
+    spans = [(record["steps"][-1] - record["steps"][1]) / (len(record["steps"]) - 2)
+             for record in records if len(record["steps"]) >= 4]
+    step = sum(spans) / len(spans)
+    if abs(step / STEP_NOMINAL_S - 1) > STEP_TOLERANCE:
+        raise MeasureError(f"the ring step of {step * 1e12:.2f} ps is off the searched 125 ps")
+
+    # residue of every conversion, worst kept with its sign
+    low, high = decision_window(records)
+    stop_latency = (low + high) / 2
+    residues = [((record["steps"][0] - record["detect"]) - stop_latency) / step - 1 for record in records]
+    residue = max(residues, key=abs)
+    errors = [record["code"] + 0.5 - (record["stop"] - record["detect"]) / step for record in records]
+    start_latency = [record["steps"][0] - record["detect"] for record in records]
+
+    idle = -figures["idle_current_a"]
+    if idle <= 0:
+        raise MeasureError("the idle current has the wrong sign")
+    return {
+        "residue_lsb": residue,
+        "residue_uncertainty_lsb": (high - low) / 2 / step,
+        "code_error_lsb": max(errors, key=abs),
+        "start_latency_ps": max(start_latency) * 1e12,
+        "start_latency_spread_ps": (max(start_latency) - min(start_latency)) * 1e12,
+        "stop_latency_ps": stop_latency * 1e12,
+        "step_ps": step * 1e12,
+        "short_interval_code": records[-1]["code"],
+        "idle_current_ua": idle * 1e6,
+    }
+
+
+def compute(folder):
+    for name, value in measure(folder).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    print("measure.start_stop: reading the start_stop bench run", file=sys.stderr)
+    sys.exit(run(compute))

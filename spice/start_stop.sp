@@ -1,0 +1,111 @@
+* didring start and stop edges
+
+* inverter
+.subckt start_stop_inv A Y VDD VSS wn=0.5 wp=1
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+.ends
+
+* two-input NOR
+.subckt start_stop_nor A B Y VDD VSS
+XMPA m A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPB Y B m VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends
+
+* two-input NAND
+.subckt start_stop_nand A B Y VDD VSS
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNA Y A m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNB m B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends
+
+* Set-only flip-flop, set on CK rising while G is high, cleared while R_N or RB_N is low
+* A three-input NAND takes the clock, its delayed complement and G, so SETB is a pulse of five
+* inverter delays after the clock edge. The SR latch keeps Q static for the whole conversion.
+.subckt start_stop_flop CK G R_N RB_N Q QB VDD VSS
+
+* clock pulse
+XD1 CK d1 VDD VSS start_stop_inv
+XD2 d1 d2 VDD VSS start_stop_inv
+XD3 d2 d3 VDD VSS start_stop_inv
+XD4 d3 d4 VDD VSS start_stop_inv
+XD5 d4 ckdb VDD VSS start_stop_inv
+
+* set pulse, the timed fall through three series devices
+XSP1 setb CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSP2 setb ckdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSP3 setb G VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSN1 setb CK s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XSN2 s1 ckdb s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XSN3 s2 G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* SR latch, Q = !(SETB and QB), QB = !(Q and R_N and RB_N)
+XQP1 Q setb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the timed rise
+XQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XQN1 Q setb q1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQN2 q1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBP1 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XBP2 QB R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XBP3 QB RB_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XBN1 QB Q b1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBN2 b1 R_N b2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBN3 b2 RB_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends
+
+* Power-on clear, POR high until VDD is about a PMOS diode drop above an inverter threshold
+* The detect node follows VDD through a diode that carries only the off device's leakage, so it
+* draws no static current. After a fast ramp the diode charges the capacitor for tens of
+* nanoseconds, which keeps the clear long enough to reset both latches.
+.subckt start_stop_por POR VDD VSS
+XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPD2 a VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off, holds the node at power-up
+XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XPI a POR VDD VSS start_stop_inv wn=1 wp=0.42 $ low threshold, so the clear ends well below 1.62 V
+.ends
+
+.subckt start_stop DET WIN ARM CLR RST_N HALT EN ENL CK VDD VSS
+
+* input stages, one for each pin
+XDI DET detb VDD VSS start_stop_inv wn=1 wp=2
+XWI WIN wck VDD VSS start_stop_inv wn=1 wp=2
+
+* power-on and clear inputs
+XPOR por VDD VSS start_stop_por
+XHN HALT por halt_n VDD VSS start_stop_nor
+XCN CLR por clr_n VDD VSS start_stop_nor
+
+* start flip-flop on DET rising, gated by WIN and ARM
+XDCK detb dck VDD VSS start_stop_inv wn=1 wp=2
+XGN WIN ARM gate_n VDD VSS start_stop_nand
+XGI gate_n gate VDD VSS start_stop_inv
+XSTART dck gate RST_N halt_n q qb VDD VSS start_stop_flop
+
+* stop copy on WIN falling, always set
+XSTOP wck VDD RST_N clr_n qc qcb VDD VSS start_stop_flop
+
+* EN driver, with Q loaded as the CK driver loads its copy
+XEA q qi VDD VSS start_stop_inv wn=1 wp=2
+XEP q qpad VDD VSS start_stop_inv wn=2 wp=4
+XEB qi EN VDD VSS start_stop_inv wn=2 wp=6
+
+* other loads of EN, driven from the latch's other side so they stay off the timed edge
+XLA qb ENL VDD VSS start_stop_inv wn=1 wp=2
+
+* CK driver, the EN driver scaled by three
+XCA qc qci VDD VSS start_stop_inv wn=3 wp=6
+XCB qci cke VDD VSS start_stop_inv wn=6 wp=18
+XLAC qcb enlc VDD VSS start_stop_inv wn=1 wp=2 $ dummy of the ENL buffer
+
+* replica of gro_core's EN drivers, every width times three for the latch clock load
+XRE1 renb cke VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRE2 renb cke VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XRE3 CK renb VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps=72.58 pd=72.58
+XRE4 CK renb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* loads of ENB in gro_core, the two hold switches, times three
+XRL1 VSS renb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XRL2 VSS renb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+.ends start_stop
