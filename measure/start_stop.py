@@ -184,11 +184,56 @@ def measure(folder):
     }
 
 
+def power_on(folder):
+    """Checks of the power-on bench: both flip-flops clear after each ramp, then working."""
+    figures = read_figures(os.path.join(folder, "power_on.txt"))
+    failures = 0
+    release = {}
+    for ramp in RAMPS:
+        values = {}
+        for name in POWER_ON_FIGURES:
+            key = f"{ramp}_{name}"
+            if key not in figures:
+                raise MeasureError(f"power_on.txt has no {key}")
+            values[name] = figures[key]
+        supply = values["vdd_v"]
+        if not 1.0 < supply < 2.5:
+            raise MeasureError(f"supply of {supply} V after the {ramp} ramp is out of range")
+        low, high = 0.1 * supply, 0.9 * supply
+        checks = [
+            (values["en_idle_v"] < low, "EN is set after the ramp"),
+            (values["ck_idle_v"] < low, "CK is set after the ramp"),
+            (values["enl_idle_v"] < low, "ENL is set after the ramp"),
+            (values["en_run_v"] > high, "DET does not set EN after the ramp"),
+            (values["ck_run_v"] > high, "WIN falling does not set CK after the ramp"),
+            (0 < values["release_v"] <= supply, "the clear does not let go"),
+        ]
+        for passed, message in checks:
+            if not passed:
+                print(f"measure.start_stop: {ramp} ramp: {message}", file=sys.stderr)
+                failures += 1
+        release[ramp] = values["release_v"]
+    return {"power_on_failures": failures, "release_slow_v": release["slow"]}
+
+
+RAMPS = ("slow", "fast")
+POWER_ON_FIGURES = ("vdd_v", "en_idle_v", "ck_idle_v", "enl_idle_v", "en_run_v", "ck_run_v", "release_v")
+
+
 def compute(folder):
     for name, value in measure(folder).items():
         emit(name, value)
 
 
+def compute_power_on(folder):
+    for name, value in power_on(folder).items():
+        emit(name, value)
+
+
 if __name__ == "__main__":
-    print("measure.start_stop: reading the start_stop bench run", file=sys.stderr)
-    sys.exit(run(compute))
+    bench = sys.argv[1] if len(sys.argv) > 1 else "start_stop"
+    if bench not in ("start_stop", "power_on"):
+        print(f"measure.start_stop: unknown bench {bench}", file=sys.stderr)
+        sys.exit(2)
+    print(f"measure.start_stop: reading the {bench} bench run", file=sys.stderr)
+    sys.exit(run(compute_power_on if bench == "power_on" else compute))

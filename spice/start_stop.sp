@@ -60,10 +60,10 @@ XBN3 b2 RB_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 * draws no static current. After a fast ramp the diode charges the capacitor for tens of
 * nanoseconds, which keeps the clear long enough to reset both latches.
 .subckt start_stop_por POR VDD VSS
-XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPD2 a VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off, holds the node at power-up
-XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XPI a POR VDD VSS start_stop_inv wn=1 wp=0.42 $ low threshold, so the clear ends well below 1.62 V
+XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XPI a POR VDD VSS start_stop_inv wn=2 wp=0.42 $ low threshold, so the clear ends well below 1.62 V
 .ends
 
 .subckt start_stop DET WIN ARM CLR RST_N HALT EN ENL CK VDD VSS
@@ -86,9 +86,21 @@ XSTART dck gate RST_N halt_n q qb VDD VSS start_stop_flop
 * stop copy on WIN falling, always set
 XSTOP wck VDD RST_N clr_n qc qcb VDD VSS start_stop_flop
 
+* Start delay, a copy of one half of the phase latch's StrongARM stage clocked by Q, so that
+* the start path carries the latch's sampling delay and scales with it over the corners
+XRT rt q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the tail
+XRI rx VDD rt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the input device
+XRR ro VDD rx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the regeneration device
+XRL ro VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the cross-coupled PMOS, off
+XRPX rx q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRPO ro q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XRGN VSS ro VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate of the other regeneration device
+XRGP VDD ro VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate of the other cross-coupled PMOS
+XRO ro rs VDD VSS start_stop_inv wn=1 wp=1 $ the SR latch's NAND input
+
 * EN driver, with Q loaded as the CK driver loads its copy
-XEA q qi VDD VSS start_stop_inv wn=1 wp=2
-XEP q qpad VDD VSS start_stop_inv wn=2 wp=4
+XEA rs qi VDD VSS start_stop_inv wn=1 wp=2
+XEP q qpad VDD VSS start_stop_inv wn=2.2 wp=4.4
 XEB qi EN VDD VSS start_stop_inv wn=2 wp=6
 
 * other loads of EN, driven from the latch's other side so they stay off the timed edge
