@@ -13,7 +13,10 @@ start_stop power-on clear bench
 .param t_stop = {t_win+3n}
 
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
-VHALF half 0 {vdd/2}
+
+* Vc, which comes up with the replica loop, follows the supply at about its typical ratio
+VVC vc_source 0 pwl(0 0 {ramp} {0.45*vdd})
+RVC vc_source vc 50
 
 * logic outputs: reset inactive, ARM high, CLR low; HALT from the sampler, low
 XDRST vdd rst_n vdd 0 logic_driver
@@ -27,7 +30,7 @@ RWIN win_source win 50
 VDET det_source 0 pwl(0 0 {t_det} 0 {t_det+t_edge} {vdd})
 RDET det_source det 50
 
-XDUT det win arm clr rst_n halt en enl ck vdd 0 start_stop
+XDUT det win arm clr rst_n halt en enl ck vc vdd 0 start_stop
 
 * EN and CK loaded by a gate each, ENL by a logic pin and the prescaler's reset inverter
 XLEN en vdd 0 logic_load
@@ -37,7 +40,7 @@ XLPRST enl vdd 0 logic_load
 
 .control
 set num_threads=1
-save v(vdd) v(half) v(en) v(ck) v(enl) v(xdut.por)
+save v(vdd) v(en) v(ck) v(enl) v(xdut.por)
 echo "" > power_on.txt
 
 * slow ramp, 10e-6 s
@@ -58,7 +61,8 @@ meas tran ck_idle find v(ck) at=$idle_time
 meas tran enl_idle find v(enl) at=$idle_time
 meas tran en_run find v(en) at=$run_time
 meas tran ck_run find v(ck) at=$stopped_time
-meas tran por_release when v(xdut.por)=v(half) fall=1
+let por_excess = v(xdut.por) - 0.5*v(vdd)
+meas tran por_release when por_excess=0 fall=last
 meas tran release find v(vdd) at=por_release
 echo "slow_vdd_v = $&settled" >> power_on.txt
 echo "slow_en_idle_v = $&en_idle" >> power_on.txt
@@ -86,7 +90,8 @@ meas tran ck_idle find v(ck) at=$idle_time
 meas tran enl_idle find v(enl) at=$idle_time
 meas tran en_run find v(en) at=$run_time
 meas tran ck_run find v(ck) at=$stopped_time
-meas tran por_release when v(xdut.por)=v(half) fall=1
+let por_excess = v(xdut.por) - 0.5*v(vdd)
+meas tran por_release when por_excess=0 fall=last
 meas tran release find v(vdd) at=por_release
 echo "fast_vdd_v = $&settled" >> power_on.txt
 echo "fast_en_idle_v = $&en_idle" >> power_on.txt

@@ -1,4 +1,5 @@
 * didring start and stop edges
+.include gro_cell.sp
 
 * inverter
 .subckt start_stop_inv A Y VDD VSS wn=0.5 wp=1
@@ -66,7 +67,7 @@ XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XPI a POR VDD VSS start_stop_inv wn=2 wp=0.42 $ low threshold, so the clear ends well below 1.62 V
 .ends
 
-.subckt start_stop DET WIN ARM CLR RST_N HALT EN ENL CK VDD VSS
+.subckt start_stop DET WIN ARM CLR RST_N HALT EN ENL CK VC VDD VSS
 
 * input stages, one for each pin
 XDI DET detb VDD VSS start_stop_inv wn=1 wp=2
@@ -86,22 +87,18 @@ XSTART dck gate RST_N halt_n q qb VDD VSS start_stop_flop
 * stop copy on WIN falling, always set
 XSTOP wck VDD RST_N clr_n qc qcb VDD VSS start_stop_flop
 
-* Start delay, a copy of one half of the phase latch's StrongARM stage clocked by Q, so that
-* the start path carries the latch's sampling delay and scales with it over the corners
-XRT rt q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the tail
-XRI rx VDD rt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the input device
-XRR ro VDD rx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the regeneration device
-XRL ro VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the cross-coupled PMOS, off
-XRPX rx q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRPO ro q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XRGN VSS ro VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate of the other regeneration device
-XRGP VDD ro VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate of the other cross-coupled PMOS
-XRO ro rs VDD VSS start_stop_inv wn=1 wp=1 $ the SR latch's NAND input
+* Start delay, a copy of a ring stage driven from Q. Its output rises on the Vc load's current,
+* as the ring's steps do, so the delay holds near one LSB at every corner. The start path needs
+* exactly that: without it the two paths differ by 14 ps at tt, ss and ff. A copy of the phase
+* latch's StrongARM half was tried first and scaled by 1.49 at ss and 0.63 at ff.
+XSN q sn VDD VSS start_stop_inv wn=2 wp=4 $ INN falls first, so the rise starts from the Vc load alone
+XSP sn sp VDD VSS start_stop_inv wn=1 wp=2
+XSTAGE sp sn sop son VC VDD VDD VSS gro_cell
+XSO sop so VDD VSS start_stop_inv wn=1.5 wp=3 $ its threshold sets the share of the delay that the Vc load holds
 
 * EN driver, with Q loaded as the CK driver loads its copy
-XEA rs qi VDD VSS start_stop_inv wn=1 wp=2
-XEP q qpad VDD VSS start_stop_inv wn=2.2 wp=4.4
-XEB qi EN VDD VSS start_stop_inv wn=2 wp=6
+XEB so EN VDD VSS start_stop_inv wn=2 wp=6
+XEP q qpad VDD VSS start_stop_inv wn=1 wp=2
 
 * other loads of EN, driven from the latch's other side so they stay off the timed edge
 XLA qb ENL VDD VSS start_stop_inv wn=1 wp=2
