@@ -82,6 +82,13 @@ def conversion(waves, supply, start, stop, end):
     read = stop + READ_DELAY_S
     if not halt < read < end:
         raise MeasureError(f"HALT at {halt * 1e9:.3f} ns comes after the outputs are read")
+    clock = first_after(edges(waves, "v(ck)", half, 1), stop, end)
+    if clock is None:
+        raise MeasureError(f"CK never rises after the stop at {stop * 1e9:.3f} ns")
+    for name, rise in (("v(ck)", clock), ("v(halt)", halt)):
+        fall = first_after(edges(waves, name, half, -1), rise, end)
+        if fall is not None and fall < read:
+            raise MeasureError(f"{name[2:-1].upper()} falls at {fall * 1e9:.3f} ns, before the readout")
 
     # ring steps while EN is high, in Johnson order from F = 0
     steps = []
@@ -206,6 +213,8 @@ def power_on(folder):
             (values["enl_idle_v"] < low, "ENL is set after the ramp"),
             (values["en_run_v"] > high, "DET does not set EN after the ramp"),
             (values["ck_run_v"] > high, "WIN falling does not set CK after the ramp"),
+            (values["en_reset_v"] < low, "RST_N does not clear EN"),
+            (values["ck_reset_v"] < low, "RST_N does not clear CK"),
             (0 < values["release_v"] <= supply, "the clear does not let go"),
         ]
         for passed, message in checks:
@@ -217,7 +226,8 @@ def power_on(folder):
 
 
 RAMPS = ("slow", "fast")
-POWER_ON_FIGURES = ("vdd_v", "en_idle_v", "ck_idle_v", "enl_idle_v", "en_run_v", "ck_run_v", "release_v")
+POWER_ON_FIGURES = ("vdd_v", "en_idle_v", "ck_idle_v", "enl_idle_v", "en_run_v", "ck_run_v",
+                    "en_reset_v", "ck_reset_v", "release_v")
 
 
 def compute(folder):

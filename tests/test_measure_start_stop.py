@@ -47,7 +47,8 @@ def sample(points, times):
     return values
 
 
-def write_run(folder, start_latency=None, header=None, conversions=7, idle=-2e-8, corrupt=None):
+def write_run(folder, start_latency=None, header=None, conversions=7, idle=-2e-8, corrupt=None,
+              clock_width=2e-9):
     """Write the bench's two files for an ideal ring and ideal latches.
 
     start_latency gives DET to the first ring step of each conversion.
@@ -63,7 +64,7 @@ def write_run(folder, start_latency=None, header=None, conversions=7, idle=-2e-8
         changes["v(win)"] += [(opening, SUPPLY), (stop, 0.0)]
         changes["v(det)"] += [(detect, SUPPLY), (detect + 1e-9, 0.0)]
         changes["v(en)"] += [(detect + 200e-12, SUPPLY), (halt + 50e-12, 0.0)]
-        changes["v(ck)"] += [(stop + 230e-12, SUPPLY), (stop + 2e-9, 0.0)]
+        changes["v(ck)"] += [(stop + 230e-12, SUPPLY), (stop + clock_width, 0.0)]
         changes["v(halt)"] += [(halt, SUPPLY), (stop + 2.3e-9, 0.0)]
 
         # ring steps in Johnson order until EN falls, then the held state again
@@ -175,6 +176,12 @@ def test_missing_conversion(tmp_path):
         start_stop.measure(tmp_path)
 
 
+def test_clock_cleared_early(tmp_path):
+    write_run(tmp_path, clock_width=1e-9)
+    with pytest.raises(MeasureError):
+        start_stop.measure(tmp_path)
+
+
 def test_idle_current_sign(tmp_path):
     write_run(tmp_path, idle=2e-8)
     with pytest.raises(MeasureError):
@@ -183,7 +190,8 @@ def test_idle_current_sign(tmp_path):
 
 def write_power_on(folder, changes=None, drop=None):
     values = {"vdd_v": 1.8, "en_idle_v": 1e-6, "ck_idle_v": 2e-6, "enl_idle_v": 3e-6,
-              "en_run_v": 1.79, "ck_run_v": 1.795, "release_v": 1.2}
+              "en_run_v": 1.79, "ck_run_v": 1.795, "en_reset_v": 2e-6, "ck_reset_v": 1e-6,
+              "release_v": 1.2}
     lines = []
     for ramp in ("slow", "fast"):
         for name, value in values.items():
@@ -208,6 +216,11 @@ def test_power_on_set_after_ramp(tmp_path, key):
 def test_power_on_stuck_clear(tmp_path):
     write_power_on(tmp_path, changes={"fast_en_run_v": 0.0, "slow_ck_run_v": 0.0})
     assert start_stop.power_on(tmp_path)["power_on_failures"] == 2
+
+
+def test_reset_mid_conversion(tmp_path):
+    write_power_on(tmp_path, changes={"slow_en_reset_v": 1.8})
+    assert start_stop.power_on(tmp_path)["power_on_failures"] == 1
 
 
 def test_power_on_missing_figure(tmp_path):
