@@ -21,7 +21,7 @@ VVC vc_source 0 pwl(0 0 {ramp} {0.45*vdd})
 RVC vc_source vc 50
 
 * logic outputs: reset inactive until mid-conversion, ARM high, CLR low, and HALT low
-VRST rst_source 0 pwl(0 0 {ramp} {vdd} {t_reset} {vdd} {t_reset+t_edge} 0 {t_reset+1n} 0 {t_reset+1n+t_edge} {vdd})
+VRST rst_source 0 pwl(0 0 {ramp} {vdd} {t_reset} {vdd} {t_reset+t_edge} 0 {t_reset+2n} 0 {t_reset+2n+t_edge} {vdd})
 XDRST rst_source rst_n vdd 0 logic_driver
 XDARM vdd arm vdd 0 logic_driver
 XDCLR 0 clr vdd 0 logic_driver
@@ -49,11 +49,11 @@ echo "" > power_on.txt
 * slow ramp, 10e-6 s
 alterparam ramp = 10e-6
 reset
-let stop_time = 10e-6 + 205e-9
+let stop_time = 10e-6 + 206e-9
 let idle_time = 10e-6 + 199e-9
 let run_time = 10e-6 + 202e-9
 let stopped_time = 10e-6 + 203.4e-9
-let reset_time = 10e-6 + 204.4e-9
+let reset_time = 10e-6 + 205e-9
 set stop_time = "$&stop_time"
 set idle_time = "$&idle_time"
 set run_time = "$&run_time"
@@ -84,11 +84,11 @@ echo "slow_release_v = $&release" >> power_on.txt
 * fast ramp, 20e-9 s
 alterparam ramp = 20e-9
 reset
-let stop_time = 20e-9 + 205e-9
+let stop_time = 20e-9 + 206e-9
 let idle_time = 20e-9 + 199e-9
 let run_time = 20e-9 + 202e-9
 let stopped_time = 20e-9 + 203.4e-9
-let reset_time = 20e-9 + 204.4e-9
+let reset_time = 20e-9 + 205e-9
 set stop_time = "$&stop_time"
 set idle_time = "$&idle_time"
 set run_time = "$&run_time"
