@@ -33,22 +33,22 @@ XD1 CK d1 VDD VSS start_stop_inv
 XD2 d1 d2 VDD VSS start_stop_inv
 XD3 d2 d3 VDD VSS start_stop_inv
 XD4 d3 d4 VDD VSS start_stop_inv
-XD5 d4 ckdb VDD VSS start_stop_inv
+XD5 d4 ckdb VDD VSS start_stop_inv $ five minimum stages, a pulse long enough to set the latch at ss
 
 * set pulse, the timed fall through three series devices
-XSP1 setb CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSP1 setb CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, the rise ends the pulse and is not timed
 XSP2 setb ckdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSP3 setb G VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XSN1 setb CK s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XSN1 setb CK s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, three in series carry the timed fall
 XSN2 s1 ckdb s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSN3 s2 G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * SR latch, Q = !(SETB and QB), QB = !(Q and R_N and RB_N)
 XQP1 Q setb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the timed rise
 XQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XQN1 Q setb q1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQN1 Q setb q1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clears Q, not timed
 XQN2 q1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XBP1 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XBP1 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, so QB loads the timed Q little
 XBP2 QB R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XBP3 QB RB_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XBN1 QB Q b1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -61,16 +61,16 @@ XBN3 b2 RB_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 * draws no static current. After a fast ramp the diode charges the capacitor for tens of
 * nanoseconds, which keeps the clear long enough to reset both latches.
 .subckt start_stop_por POR VDD VSS
-XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ short, a low |Vt|: L = 0.5 um let go at 1.55 V at ss
 XPD2 a VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off, holds the node at power-up
-XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, a clear of over 10 ns after a 20 ns ramp
 XPI a POR VDD VSS start_stop_inv wn=2 wp=0.42 $ low threshold, so the clear ends well below 1.62 V
 .ends
 
 .subckt start_stop DET WIN ARM CLR RST_N HALT EN ENL CK VC VDD VSS
 
 * input stages, one for each pin
-XDI DET detb VDD VSS start_stop_inv wn=1 wp=2
+XDI DET detb VDD VSS start_stop_inv wn=1 wp=2 $ 3 um on each pin, a few fF behind 50 ohm
 XWI WIN wck VDD VSS start_stop_inv wn=1 wp=2
 
 * power-on and clear inputs
@@ -79,7 +79,7 @@ XHN HALT por halt_n VDD VSS start_stop_nor
 XCN CLR por clr_n VDD VSS start_stop_nor
 
 * start flip-flop on DET rising, gated by WIN and ARM
-XDCK detb dck VDD VSS start_stop_inv wn=1 wp=2
+XDCK detb dck VDD VSS start_stop_inv wn=1 wp=2 $ as XWI, so both clocks rise through the same PMOS into the same load
 XGN WIN ARM gate_n VDD VSS start_stop_nand
 XGI gate_n gate VDD VSS start_stop_inv
 XSTART dck gate RST_N halt_n q qb VDD VSS start_stop_flop
@@ -97,18 +97,20 @@ XSTAGE sp sn sop son VC VDD VDD VSS gro_cell
 XSO sop so VDD VSS start_stop_inv wn=1.5 wp=3 $ its threshold sets the share of the delay that the Vc load holds
 
 * EN driver, with Q loaded as the CK driver loads its copy
-XEB so EN VDD VSS start_stop_inv wn=2 wp=6
-XEP q qpad VDD VSS start_stop_inv wn=1 wp=2
+XEB so EN VDD VSS start_stop_inv wn=2 wp=6 $ 8 um of gro_core's EN drivers, rise favoured
+XEP q qpad VDD VSS start_stop_inv wn=1 wp=2 $ pads Q to the 9 um that XCA puts on QC
 
 * other loads of EN, driven from the latch's other side so they stay off the timed edge
-XLA qb ENL VDD VSS start_stop_inv wn=1 wp=2
+XLA qb ENL VDD VSS start_stop_inv wn=1 wp=2 $ a logic pin, the prescaler's reset inverter and wire
 
 * CK driver, the EN driver scaled by three
-XCA qc qci VDD VSS start_stop_inv wn=3 wp=6
-XCB qci cke VDD VSS start_stop_inv wn=6 wp=18
+XCA qc qci VDD VSS start_stop_inv wn=3 wp=6 $ drives XCB at a fan-out of about three
+XCB qci cke VDD VSS start_stop_inv wn=6 wp=18 $ XEB times three
 XLAC qcb enlc VDD VSS start_stop_inv wn=1 wp=2 $ dummy of the ENL buffer
 
-* replica of gro_core's EN drivers, every width times three for the latch clock load
+* Replica of gro_core's EN drivers, every width times three. CK carries about three times
+* ENI's load: four latch clocks (8 um NMOS, 7.4 um PMOS), the clock inverters and D-path pins
+* (about 6 um) and 10 fF of wire, against stage 1's 4 um gating switch and 4 fF on ENI.
 XRE1 renb cke VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XRE2 renb cke VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
 XRE3 CK renb VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps=72.58 pd=72.58
