@@ -51,8 +51,11 @@ XL15 enl vddl 0 logic_load
 * control logic, co-simulated, with explicit bridge delays
 * d_cosim lists each vector's bits from the most significant down.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={t_in} fall_delay={t_in}
+* The bridges switch in 1 ps and the logic drivers shape the edges that the IP sees. With
+* 50 ps bridge ramps, a 5 ps maximum step and the co-simulation's irreversible steps, the run
+* stopped with a time step too small at the first breakpoint after a logic output changed.
 .model from_logic dac_bridge out_low=0 out_high={live} out_undef={vdd/2} input_load=1f
-+ t_rise={t_edge} t_fall={t_edge}
++ t_rise=1p t_fall=1p
 .model ctrl d_cosim simulation="$ROOT/build/cosim/didring_ctrl.so" delay={t_logic}
 ABIN [clk rst win enl halt q1 f0 f1 f2 f3 pa0 pa1 pb0 pb1]
 + [dclk drst dwin den dhalt dq1 df0 df1 df2 df3 dpa0 dpa1 dpb0 dpb1] to_logic

@@ -13,7 +13,7 @@
 XBUF VCIN VCB VDD VSS vc_buffer
 
 * start flip-flop, stop copy and sample clock
-XEDGE DET WIN ARM CLR RST_N HALT EN ENL CK VDD VSS start_stop
+XEDGE DET WIN ARM CLR RST_N HALT EN ENL CK VC VDD VSS start_stop
 
 * ring, phase outputs and Vc decap
 XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
