@@ -89,8 +89,81 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - Not built yet. The rule is in the logic's source and the case is listed in signoff/pending until the flow gives routed delays.
    * - S2
      - serious
-     - DET reaches the ring through the logic and the EN driver, while WIN reaches the latches
-       through only the sample clock buffer, so short intervals read 0 and long ones read low by a
-       corner-dependent amount.
-     - The sample clock is a single fast inverter, and the logic's DET-to-EN path is the only large difference left. A matched delay of WIN into the sampler is not built yet.
-     - Still open. The convert bench prints latency_offset_lsb (code minus the DET-to-WIN interval) and the project's row latency_match is listed in signoff/pending.
+     - The convert windows read 3 LSB under their DET-to-WIN interval at tt, ss and ff, and with DET
+       200 ps before WIN fell the code was 0 with no flag, because DET reached EN through the
+       co-simulated logic while WIN reached the latches through one inverter.
+     - start_stop puts both timing edges on transistors. DET and WIN pass identical input stages
+       into identical set-only flip-flops. The stop copy drives the latch clocks through a
+       replica of gro_core's EN drivers, and the start path carries a copy of a ring stage on
+       VC, so its added delay is one LSB at every corner.
+     - latency_residue (start_stop bench, every corner and two mismatch samples) and
+       latency_match (convert, whose third window is 0.3 ns).
+   * - S3
+     - serious
+     - The step bench with a 20 ps step read 125.44 ps at tt, against 124.96 ps at 5 ps, so the
+       convert benches ran the ring 0.35 % slow.
+     - Every bench whose figure is a time runs at a 5 ps maximum step. A tighter trtol at 20 ps
+       did not help (125.40 ps), and 10 ps with trtol=1 read 125.06 ps.
+     - The halving runs in doc/timestep.rst, one per bench kind, made by scripts/halve_step.
+   * - S4
+     - serious
+     - sampler_margin was -0.015 LSB at ff, because the D path's converter copy no longer matched
+       the ring's converter.
+     - D is built from exact copies of the cells in the t_p path, loaded alike.
+     - sampler_margin and sampler_margin_mismatch at every corner.
+   * - S5
+     - serious
+     - Whole-circuit conversions of about 100 ns and 128 ns at ss stopped with a time step too
+       small at a CLK edge after the readout.
+     - The cause was in the bench: the logic's output bridges ramped over 50 ps while the
+       co-simulation advances only on accepted steps, and the first source breakpoint after a
+       logic output changed then failed. The same run stopped at tt once the step was 5 ps. The
+       bridges now switch in 1 ps and the logic drivers, on transistors, shape the edges.
+     - make convert runs every conversion bench at tt, ss and ff (doc/convert.rst).
+   * - S6
+     - serious
+     - Sign-off runs mismatch at tt only, and one ss sample put the buffer's input gm spread at
+       21.7 % against its 15 % budget.
+     - make mismatch runs dnl, sampler, buffer_track and buffer_loop at tt, ss and ff with fixed
+       seeds, and the gm spread and the mismatch phase margin are rows of their own.
+     - doc/mismatch.rst, written by the sweep.
+   * - S7
+     - serious
+     - Matching CK to EN leaves the latch's sampling delay against the ring's first-transition
+       delay, a residue that moves by about 0.75 LSB between corners.
+     - The match is made at the sampling instant. A copy of the latch's StrongARM half as the
+       start delay scaled by 1.49 at ss and 0.63 at ff, so a copy of a ring stage on VC was used.
+     - latency_residue at every corner.
+   * - S8
+     - serious (checked)
+     - With t_p at 2.2 to 2.4 LSB at tt, 4 - t_p can fall under 0.5 LSB at ss.
+     - None beyond re-checking once start_stop drives the sample clock.
+     - sampler_margin at ss, and the mismatch sweep.
+   * - S9
+     - serious
+     - A DET echo 50 ps after WIN falls cleared EN before the latches sampled.
+     - The start flip-flop is set-only (D = Q + WIN and ARM).
+     - The sequence bench's echo case, and the start_stop bench.
+   * - S10
+     - serious
+     - ARM made from WIN rising came 300 ps late, so a DET 150 ps after WIN rose started nothing
+       while the logic recorded a hit.
+     - ARM rises at the readout while WIN is low, and the hit flag comes from EN.
+     - The sequence bench's early-DET case, and the decode test.
+   * - S11
+     - blocker
+     - A stop copy cleared by HALT made HALT a pulse that the CLK synchroniser missed, and a
+       start flip-flop that powered up set ran the ring into the counters.
+     - The logic clears the stop copy with CLR at readout and after an ignored window, and both
+       flip-flops clear on RST_N and on a power-on clear.
+     - power_on_clear (start_stop after a slow and a fast supply ramp), and the sequence bench's
+       power-up and reset cases.
+   * - S12
+     - serious
+     - At a fixed Vc the ring's period falls by 0.165 %/mV of VDD at tt, so a 1 mV supply step
+       early in a conversion moves a full-scale code by about 1.7 LSB.
+     - The decap returned to VDD was tried and not kept. A 2 mV step gave 3.08 LSB at full scale
+       with the decap to VSS and 3.08 LSB with it to VDD at tt, because the buffer pulls Vc back
+       within about 10 ns. The datasheet states the sensitivity and the supply noise that the
+       IP needs.
+     - supply_step_error (supply_step bench, every corner).
