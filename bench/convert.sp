@@ -4,22 +4,22 @@ didring conversion across coarse boundaries
 .include bench/vc_line.inc
 .include bench/logic_io.inc
 
-* three windows, 9.3 ns, 2.6 ns and 0.3 ns; the second and third open about 3.2 CLK cycles
-* after the previous window closes, and after its readout; the first opens once the logic
-* has armed after RST_N
+* three windows, 9.3 ns, 2.6 ns and 0.3 ns, each opening about 36 ns after the previous one
+* closes, just over the shortest WIN low time; the first opens once the logic has armed after
+* RST_N
 .param t_win1 = 30n
 .param t_det1 = 33n
 .param t_int1 = 9.3n
-.param t_win2 = 70n
-.param t_det2 = 72n
+.param t_win2 = 79n
+.param t_det2 = 81n
 .param t_int2 = 2.6n
-.param t_win3 = 100n
-.param t_det3 = 102n
+.param t_win3 = 120n
+.param t_det3 = 122n
 .param t_int3 = 0.3n
 
 .control
 set windows = 3
-set tstop = 127n
+set tstop = 151n
 .endc
 
 .include bench/convert.inc

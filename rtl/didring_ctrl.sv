@@ -156,10 +156,11 @@ module didring_ctrl (
                    : ovf_next ? 10'd1023
                    : {cycles[4:0], prescale, fine};
 
-  // Read out, clear the stop copy and the counters, and arm at once while WIN is low
-  // READ and HOLD let the synchronised taken flag of the cleared window drain before the next
-  // readout can start. A window that was open at the readout is ignored; the clear after it
-  // falls empties the stop copy that its close has set.
+  // Read out, clear the stop copy and the counters, then arm if WIN is low
+  // ARM rises only after the clear, so a window that opens during it is ignored and flagged
+  // rather than lost. HOLD lets the synchronised taken flag of the cleared window drain before
+  // the next readout can start. A window that was open at the readout is ignored; the clear
+  // after it falls empties the stop copy that its close has set.
   typedef enum logic [1:0] {IGNORED, READ, HOLD, ARMED} state_t;
   state_t state;
 
@@ -188,18 +189,21 @@ module didring_ctrl (
             ovf       <= hit && ovf_next;
             bad_phase <= hit && fine_bad;
             clr       <= 1'b1;
-            ready     <= !win_sync[1];
-            if (win_sync[1]) state <= IGNORED;
-            else             state <= READ;
+            ready     <= 1'b0;
+            state     <= READ;
           end
         READ:
-          state <= HOLD;
+          if (win_sync[1]) begin
+            state <= IGNORED;
+          end else begin
+            ready <= 1'b1;
+            state <= HOLD;
+          end
         HOLD:
           state <= ARMED;
         default:
           if (!win_sync[1]) begin
             clr   <= 1'b1;
-            ready <= 1'b1;
             state <= READ;
           end
       endcase
