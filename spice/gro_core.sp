@@ -43,19 +43,4 @@ XCV2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCV3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCV4 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* wire estimates
-CwP0 P0 VSS 4f $ wire estimate, 25 um of met1 and met2
-CwN0 N0 VSS 4f $ wire estimate
-CwP1 P1 VSS 4f $ wire estimate
-CwN1 N1 VSS 4f $ wire estimate
-CwP2 P2 VSS 4f $ wire estimate
-CwN2 N2 VSS 4f $ wire estimate
-CwP3 P3 VSS 4f $ wire estimate
-CwN3 N3 VSS 4f $ wire estimate
-CwENI ENI VSS 4f $ wire estimate, driver placed beside stage 1
-CwENB ENB VSS 4f $ wire estimate
-CwD0 DTS0 VSS 2f $ wire estimate, to the cell edge
-CwD1 DTS1 VSS 2f $ wire estimate
-CwD2 DTS2 VSS 2f $ wire estimate
-CwD3 DTS3 VSS 2f $ wire estimate
 .ends gro_core

@@ -1,0 +1,57 @@
+Drawn ring core, first period after gate-on
+* The first period runs from EN crossing VDD/2 at the gro_core pin to the first rising zero
+* crossing of P0 - N0, as in the whole-circuit bench. Here gro_core is checked alone: Vc comes
+* from an ideal source at the searched value, and the core drives its own prescaler and phase
+* latches, drawn as schematics.
+.include bench/vc_search.inc
+.include spice/prescaler.sp
+.include spice/sampler.sp
+
+* supplies and references, off while the Vc search runs
+VDD vdd 0 {vdd*(1-search_on)}
+VHALF half 0 {vdd/2}
+VC vc 0 {vc_search}
+
+* EN rises at 1 ns from the held state
+VEN en_source 0 pulse(0 {vdd*(1-search_on)} 1n 50p 50p 100n 200n)
+REN en_source en 50
+
+* ring with its prescaler and sampler; the sample clock stays low so that the window stays open
+XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
+XPRE dts0 en q1 q2 vdd 0 prescaler
+XSAMP 0 p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
+
+* mismatch-free ring for the Vc search
+VSEARCH_DD search_vdd 0 {vdd*search_on}
+VSEARCH_VC search_vc 0 {vc_search}
+VSEARCH_EN search_en_source 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
+RSEARCH_EN search_en_source search_en 50
+XSEARCH search_vc search_en search_p0 search_n0 search_vdd 0 vc_search_ring
+
+.control
+set num_threads=1
+save en p0 n0 dts0 vc half
+tran 5p 7.6n
+
+* Record EN, the ring's rising crossings, the first DTS0 edge and Vc around gate-on
+meas tran en_rise when v(en)=v(half) rise=1
+meas tran dts0_first when v(dts0)=v(half) rise=1
+meas tran vc_held avg v(vc) from=0.5n to=1n
+meas tran vc_low min v(vc) from=1n to=3n
+echo "en_rise = $&en_rise" > gate_on.txt
+echo "dts0_first = $&dts0_first" >> gate_on.txt
+echo "vc_held = $&vc_held" >> gate_on.txt
+echo "vc_low = $&vc_low" >> gate_on.txt
+let crossing = 1
+while crossing le 6
+  set count = "$&crossing"
+  let rise_time = 0
+  meas tran ring_rise_$count when v(p0)=v(n0) rise=$count
+  let rise_time = ring_rise_$count
+  echo "crossing_$count = $&rise_time" >> gate_on.txt
+  let crossing = crossing + 1
+end
+
+shell $ROOT/scripts/cpu_time
+.endc
+.end
