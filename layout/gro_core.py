@@ -258,7 +258,7 @@ class Column:
                     xs.append(column.track_x[net])
                     drawing.via1(column.track_x[net], y)
                     column.connect(net, y)
-                drawing.box("met1", min(xs), y - 0.085, max(xs), y + 0.085)
+                drawing.box("met1", min(xs), y - 0.16, max(xs), y + 0.16)
         return top - bottom
 
 
@@ -329,17 +329,20 @@ def draw_row(drawing, columns, base):
     p_height = max(c.height(c.p_bands) for c in columns)
     n_bottom = base + 0.5
     n_top = n_bottom + n_height
-    p_bottom = n_top + 0.6
+    mid_y = n_top + 0.45
+    p_bottom = n_top + 1.25
     p_top = p_bottom + p_height
     vdd_y = p_top + 0.6
     left = columns[0].x
     right = columns[-1].x + columns[-1].width
 
-    # Wells and implants
-    drawing.box("nsdm", left, base + 0.275, right, n_top + 0.3)
-    drawing.box("psdm", left, n_top + 0.3, right, vdd_y - 0.275)
-    drawing.box("nwell", left - 0.3, n_top + 0.3, right + 0.3, vdd_y + 0.6)
+    # Wells, implants and rails, with a second substrate tap above the NMOS to keep every
+    # NMOS within the latch-up distance of a tap
+    drawing.box("nsdm", left, base + 0.275, right, mid_y - 0.275)
+    drawing.box("psdm", left, mid_y + 0.275, right, vdd_y - 0.275)
+    drawing.box("nwell", left - 0.3, mid_y + 0.5, right + 0.3, vdd_y + 0.6)
     rail(drawing, base, left, right, "VSS")
+    rail(drawing, mid_y, left, right, "VSS")
     rail(drawing, vdd_y, left, right, "VDD")
 
     for column in columns:
@@ -349,7 +352,7 @@ def draw_row(drawing, columns, base):
         y = p_bottom
         for band in column.p_bands:
             y += column.draw_band(drawing, band, y)
-        for net, y in (("VSS", base), ("VDD", vdd_y)):
+        for net, y in (("VSS", base), ("VSS", mid_y), ("VDD", vdd_y)):
             if net in column.track_x:
                 drawing.via1(column.track_x[net], y)
                 column.connect(net, y)
@@ -360,7 +363,7 @@ def draw_tracks(drawing, columns):
     for column in columns:
         for net, (low, high) in column.track_span.items():
             x = column.track_x[net]
-            drawing.box("met2", x - 0.1, low - 0.16, x + 0.1, high + 0.16)
+            drawing.box("met2", x - 0.16, low - 0.16, x + 0.16, high + 0.16)
 
 
 def build():
@@ -394,7 +397,7 @@ def build():
     driver = Column("driver", *driver_bands())
     driver.x = columns[3].x + round((columns[3].width - driver.width) / 2 / 0.05) * 0.05
     driver.place_tracks()
-    driver_height = 1.7 + driver.height(driver.n_bands) + driver.height(driver.p_bands)
+    driver_height = 2.35 + driver.height(driver.n_bands) + driver.height(driver.p_bands)
     eni_y, enb_y, driver_vdd = -0.8, -1.3, -2.1
     driver_base = driver_vdd - driver_height
     driver_levels = draw_row(drawing, [driver], driver_base)
@@ -406,7 +409,7 @@ def build():
     bus_users = [c for c in columns + [driver] if "ENI" in c.track_x or "ENB" in c.track_x]
     for net, y in bus.items():
         xs = [c.track_x[net] for c in bus_users if net in c.track_x]
-        drawing.box("met1", min(xs), y - 0.085, max(xs), y + 0.085)
+        drawing.box("met1", min(xs), y - 0.16, max(xs), y + 0.16)
         for column in bus_users:
             if net in column.track_x:
                 drawing.via1(column.track_x[net], y)
@@ -474,8 +477,6 @@ def build():
                 drawing.square("via3", cx + 1.0 + k * 1.06, cy + MIM_SIDE / 2, 0.2)
         drawing.box("met4", cap_left + 0.5, cy + MIM_SIDE / 2 - 0.5,
                     cap_left + cap_pitch + MIM_SIDE - 0.5, cy + MIM_SIDE / 2 + 0.5)
-    drawing.box("met4", cap_left + 0.5, plate_bottom + 0.3 + MIM_SIDE / 2 - 0.5, cap_left + 1.5,
-                plate_bottom + 0.3 + cap_pitch + MIM_SIDE / 2 + 0.5)
     return_y = 0.0 if DECAP_RETURN == "VSS" else levels["vdd"]
     for y in (0.0, levels["vdd"]):
         drawing.box("met1", row_right, y - 0.25, plate_left + 0.6, y + 0.25)
@@ -487,6 +488,9 @@ def build():
     drawing.box("met3", row_left, vc_y - 0.3, vc_end, vc_y + 0.3)
     drawing.via3(vc_end - 0.3, vc_y)
     drawing.box("met4", vc_end - 0.6, vc_y - 0.5, cap_left + 1.5, vc_y + 0.5)
+    rows = [plate_bottom + 0.3 + MIM_SIDE / 2 + j * cap_pitch for j in range(2)]
+    drawing.box("met4", cap_left + 0.5, min(rows + [vc_y]) - 0.5, cap_left + 1.5,
+                max(rows + [vc_y]) + 0.5)
 
     draw_tracks(drawing, columns + [driver])
 
