@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim/didring_ctrl.so
 RTL := rtl/didring_ctrl.sv rtl/didring_ctrl_cosim.sv
 
-.PHONY: all setup cosim unit decode test signoff pending convert clean
+.PHONY: all setup cosim unit decode test signoff pending convert layout layout_png clean
 
 all: test
 
@@ -36,8 +36,17 @@ decode:
 	vvp -n build/tests/didring_ctrl_tb.vvp | tee build/tests/decode.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/decode.log
 
+# Draw gro_core
+layout:
+	mkdir -p build/gds
+	$${PYTHON_EXE:-python3} layout/gro_core.py build/gds/gro_core.gds
+
+# Picture of gro_core for the documents
+layout_png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/gds/gro_core.gds doc/gro_core_layout.png 640
+
 # Sign off every configuration, then print what is still open
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config || status=1; \

@@ -22,7 +22,7 @@ SLOT = 0.50          # pitch of the straps beside a band
 TRACK = 0.50         # pitch of the vertical met2 tracks
 STRIP_GAP = 0.45     # diffusion gap between strips of one band
 CELL_MARGIN = 0.45   # from a cell's edge to its outermost diffusion or track
-CHANNEL_PITCH = 0.70
+CHANNEL_PITCH = 1.0
 MIM_SIDE = 22.2
 
 
@@ -55,6 +55,14 @@ class Drawing:
         self.top.shapes(self.pin_layer[layer]).insert(db.DBox(x1, y1, x2, y2))
         text = db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
         self.top.shapes(self.label_layer[layer]).insert(text)
+
+    def strap(self, xs, y):
+        """A thin met1 strap through the pads at xs, filled where two pads nearly meet."""
+        xs = sorted(xs)
+        self.box("met1", xs[0], y - 0.085, xs[-1], y + 0.085)
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.6:
+                self.box("met1", left, y - 0.145, right, y + 0.145)
 
     # Cut stacks, each with the enclosures of the kit's rules
     def mcon(self, x, y):
@@ -258,11 +266,12 @@ class Column:
                     xs.append(column.track_x[net])
                     drawing.via1(column.track_x[net], y)
                     column.connect(net, y)
-                drawing.box("met1", min(xs), y - 0.16, max(xs), y + 0.16)
+                drawing.strap(xs, y)
         return top - bottom
 
 
 def gro_cell_bands():
+    # Pairs as ABBA rows, P and N mirrored about the cell's axis
     pair_a = Strip(["OUTN", "TAIL", "OUTP"], ["INP", "INN"], 1.0)
     pair_b = Strip(["OUTP", "TAIL", "OUTN"], ["INN", "INP"], 1.0)
     switch = Strip(["VSS", "TAIL", "VSS", "TAIL", "VSS"], ["EN"] * 4, 1.0)
@@ -270,10 +279,10 @@ def gro_cell_bands():
     load_a = Strip(["OUTN", "VDD", "OUTP"], ["VC", "VC"], 0.875, 0.35)
     load_b = Strip(["OUTP", "VDD", "OUTN"], ["VC", "VC"], 0.875, 0.35)
     triode = Strip(["OUTN", "VDD", "OUTP"], ["VSS", "VSS"], 0.42, 1.0)
-    n_bands = [Band("n", [switch]), Band("n", [pair_a]), Band("n", [pair_b])]
-    p_bands = [Band("p", [triode]), Band("plvt", [load_a]), Band("plvt", [load_b]),
-               Band("p", [cross])]
-    tracks = ["OUTN", "INP", "VDD", "VC", "TAIL", "EN", "VSS", "INN", "OUTP"]
+    n_bands = [Band("n", [switch]), Band("n", [pair_a, pair_b])]
+    p_bands = [Band("plvt", [load_a, load_b]), Band("p", [cross]), Band("p", [triode])]
+    # Each ring net between two quiet tracks, and the N side mirroring the P side
+    tracks = ["INP", "VSS", "OUTN", "VDD", "TAIL", "VC", "OUTP", "EN", "INN"]
     return n_bands, p_bands, tracks
 
 
@@ -290,8 +299,9 @@ def phase_out_bands():
     converter_p = Strip(["X", "VDD", "O"], ["X", "X"], 1.0)
     inverter_p = Strip(["OUT", "VDD"], ["O"], 1.0)
     load_p = Strip(["VDD"] * 5, ["LOADP"] * 4, 1.0)
-    n_bands = [Band("n", [load_n]), Band("n", [clamp_strength, converter_n, inverter_n]),
-               Band("n", [clamp_gate_p, clamp_gate_n]), Band("n", [clamp_in_p, clamp_in_n])]
+    n_bands = [Band("n", [load_n]), Band("n", [clamp_gate_p, clamp_gate_n]),
+               Band("n", [clamp_strength, converter_n, inverter_n]),
+               Band("n", [clamp_in_p, clamp_in_n])]
     p_bands = [Band("p", [load_p]), Band("p", [converter_p, inverter_p])]
     tracks = ["P", "LOWP", "LP", "O", "VDD", "X", "OUT", "VSS", "LS", "LN", "LOWN", "N"]
     return n_bands, p_bands, tracks
@@ -345,8 +355,10 @@ def draw_row(drawing, columns, base):
     rail(drawing, mid_y, left, right, "VSS")
     rail(drawing, vdd_y, left, right, "VDD")
 
+    # NMOS stacked down from the middle and PMOS up from it, so that the ring's bands sit
+    # next to the channel
     for column in columns:
-        y = n_bottom
+        y = n_top - column.height(column.n_bands)
         for band in column.n_bands:
             y += column.draw_band(drawing, band, y)
         y = p_bottom
@@ -356,14 +368,14 @@ def draw_row(drawing, columns, base):
             if net in column.track_x:
                 drawing.via1(column.track_x[net], y)
                 column.connect(net, y)
-    return {"n_top": n_top, "p_bottom": p_bottom, "p_top": p_top, "vdd": vdd_y}
+    return {"n_top": n_top, "mid": mid_y, "p_bottom": p_bottom, "p_top": p_top, "vdd": vdd_y}
 
 
 def draw_tracks(drawing, columns):
     for column in columns:
         for net, (low, high) in column.track_span.items():
             x = column.track_x[net]
-            drawing.box("met2", x - 0.16, low - 0.16, x + 0.16, high + 0.16)
+            drawing.box("met2", x - 0.1, low - 0.16, x + 0.1, high + 0.16)
 
 
 def build():
@@ -416,33 +428,35 @@ def build():
                 column.connect(net, y)
     driver.connect("EN", driver_base + 0.6)
 
-    # Ring channel above the row, a VSS shield beside every P and N pair
+    # Ring channel in met3 over the middle of the row, where the taps from the NMOS and the PMOS
+    # are shortest. A VSS shield lies on each side of every ring track, and every ring track spans
+    # the stage 3 to stage 0 return, so all eight have the same length and the same neighbours.
     channel = ["VSS"]
-    for stage in range(4):
-        channel += [f"P{stage}", f"N{stage}", "VSS"]
+    for net in ring:
+        channel += [net, "VSS"]
+    channel_bottom = levels["mid"] - (len(channel) - 1) * CHANNEL_PITCH / 2
     channel_y = {}
-    first = levels["vdd"] + 1.1
     for i, net in enumerate(channel):
-        channel_y.setdefault(net, []).append(first + i * CHANNEL_PITCH)
-    channel_top = first + (len(channel) - 1) * CHANNEL_PITCH + 0.35
+        channel_y.setdefault(net, []).append(channel_bottom + i * CHANNEL_PITCH)
+    taps = [column.track_x[net] for column in columns for net in ring if net in column.track_x]
+    ring_left, ring_right = min(taps) - 0.3, max(taps) + 0.3
     for column in columns:
         for net in ring:
             if net in column.track_x:
-                x = column.track_x[net]
-                drawing.via2(x, channel_y[net][0])
-                column.connect(net, channel_top - 0.16)
+                drawing.via2(column.track_x[net], channel_y[net][0])
+                column.connect(net, channel_y[net][0])
     strap_vss, strap_vdd = row_left - 1.0, row_left - 1.6
     for net, ys in channel_y.items():
         for y in ys:
-            start = strap_vss - 0.2 if net == "VSS" else row_left
-            drawing.box("met3", start, y - 0.2, row_right, y + 0.2)
+            start = strap_vss - 0.2 if net == "VSS" else ring_left
+            drawing.box("met3", start, y - 0.15, ring_right, y + 0.15)
             if net == "VSS":
                 drawing.via2(strap_vss, y)
             else:
-                drawing.label("met3", row_left, y - 0.2, row_left + 0.4, y + 0.2, net)
+                drawing.label("met3", ring_left, y - 0.15, ring_left + 0.3, y + 0.15, net)
 
-    # VC strap over every stage, in met3 across the P region
-    vc_y = levels["p_bottom"] + 1.0
+    # VC strap over every stage, in met3 above the channel
+    vc_y = channel_y["VSS"][-1] + 1.0
     for column in columns:
         if "VC" in column.track_x:
             drawing.via2(column.track_x["VC"], vc_y)
