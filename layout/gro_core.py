@@ -177,8 +177,7 @@ class Column:
                 self.track_x[net] = start + i * TRACK
 
     def connect(self, net, y):
-        low, high = self.track_span.get(net, (y, y))
-        self.track_span[net] = (min(low, y), max(high, y))
+        self.track_span.setdefault(net, []).append(y)
 
     def band_height(self, band):
         return self._layout_band(band, None, self.x, 0, self)
@@ -219,9 +218,12 @@ class Column:
                      for (net, _), slot in gate_slots.items()}
         pad_y = bottom + 0.25 + (gate_count - 1) * SLOT + 0.5
         diff_y = pad_y + 0.335
-        region_line = {net: diff_y + diff_width + 0.4 + slot * SLOT
-                       for (net, _), slot in region_slots.items()}
-        top = diff_y + diff_width + 0.4 + (region_count - 1) * SLOT + 0.25
+        # Drain straps run over the diffusion where it has room, so that the li stays short
+        over = max(1, int((diff_width - 0.5) / SLOT + 1e-6) + 1)
+        slot_y = [diff_y + 0.25 + k * SLOT if k < over
+                  else diff_y + diff_width + 0.4 + (k - over) * SLOT for k in range(region_count)]
+        region_line = {net: slot_y[slot] for (net, _), slot in region_slots.items()}
+        top = max(slot_y[-1] + 0.25, diff_y + diff_width + 0.2)
         if drawing is None:
             return top - bottom
 
@@ -257,7 +259,8 @@ class Column:
             drawing.mcon(gx, y)
         for net, rx, strip in regions:
             y = region_line[net]
-            drawing.box("li", rx - 0.165, diff_y + 0.04, rx + 0.165, y + 0.165)
+            drawing.box("li", rx - 0.165, min(diff_y + 0.04, y - 0.165), rx + 0.165,
+                        max(diff_y + strip.width - 0.04, y + 0.165))
             drawing.mcon(rx, y)
         for lines, terminals in ((gate_line, gates), (region_line, regions)):
             for net, y in lines.items():
@@ -373,9 +376,15 @@ def draw_row(drawing, columns, base):
 
 def draw_tracks(drawing, columns):
     for column in columns:
-        for net, (low, high) in column.track_span.items():
+        for net, ys in column.track_span.items():
             x = column.track_x[net]
-            drawing.box("met2", x - 0.1, low - 0.16, x + 0.1, high + 0.16)
+            ys = sorted(ys)
+            drawing.box("met2", x - 0.1, ys[0] - 0.16, x + 0.1, ys[-1] + 0.16)
+
+            # Fill between pads that nearly meet, to avoid a notch
+            for low, high in zip(ys, ys[1:]):
+                if high - low < 0.6:
+                    drawing.box("met2", x - 0.16, low, x + 0.16, high)
 
 
 def build():
@@ -513,7 +522,7 @@ def build():
     en_x = driver.track_x["EN"]
     drawing.label("met2", en_x - 0.1, driver_base + 0.44, en_x + 0.1, driver_base + 0.76, "EN")
     dts_x = columns[2].track_x["DTS0"]
-    low, _ = columns[2].track_span["DTS0"]
+    low = min(columns[2].track_span["DTS0"])
     drawing.label("met2", dts_x - 0.1, low - 0.16, dts_x + 0.1, low + 0.16, "DTS0")
     drawing.label("met1", row_left, -0.25, row_left + 0.5, 0.25, "VSS")
     drawing.label("met1", row_left, levels["vdd"] - 0.25, row_left + 0.5, levels["vdd"] + 0.25,
