@@ -22,7 +22,7 @@ SLOT = 0.50          # pitch of the straps beside a band
 TRACK = 0.50         # pitch of the vertical met2 tracks
 STRIP_GAP = 0.45     # diffusion gap between strips of one band
 CELL_MARGIN = 0.45   # from a cell's edge to its outermost diffusion or track
-CHANNEL_PITCH = 1.0
+CHANNEL_PITCH = 1.4
 MIM_SIDE = 22.2
 
 
