@@ -112,7 +112,7 @@ class Strip:
 
 
 class Band:
-    """A row of strips of one type with the gate straps below and the drain straps above."""
+    """A row of strips of one type, gate straps below, drain straps over the diffusion and above."""
 
     def __init__(self, kind, strips):
         self.kind = kind            # "n", "p" or "plvt"
