@@ -440,8 +440,10 @@ def build():
     # Ring channel in met3 over the middle of the row, where the taps from the NMOS and the PMOS
     # are shortest. A VSS shield lies on each side of every ring track, and every ring track spans
     # the stage 3 to stage 0 return, so all eight have the same length and the same neighbours.
+    # The N nets carry more load in phase_out than the P nets, so they take the channel's
+    # middle tracks, where the taps are shortest
     channel = ["VSS"]
-    for net in ring:
+    for net in ["P0", "N0", "N1", "N2", "N3", "P1", "P2", "P3"]:
         channel += [net, "VSS"]
     channel_bottom = levels["mid"] - (len(channel) - 1) * CHANNEL_PITCH / 2
     channel_y = {}
