@@ -279,8 +279,8 @@ def gro_cell_bands():
     pair_b = Strip(["OUTP", "TAIL", "OUTN"], ["INN", "INP"], 1.0)
     switch = Strip(["VSS", "TAIL", "VSS", "TAIL", "VSS"], ["EN"] * 4, 1.0)
     cross = Strip(["OUTN", "VDD", "OUTP"], ["OUTP", "OUTN"], 0.6)
-    load_a = Strip(["OUTN", "VDD", "OUTP"], ["VC", "VC"], 0.875, 0.35)
-    load_b = Strip(["OUTP", "VDD", "OUTN"], ["VC", "VC"], 0.875, 0.35)
+    load_a = Strip(["OUTN", "VDD", "OUTP"], ["VC", "VC"], 1.75, 0.35)
+    load_b = Strip(["OUTP", "VDD", "OUTN"], ["VC", "VC"], 1.75, 0.35)
     triode = Strip(["OUTN", "VDD", "OUTP"], ["VSS", "VSS"], 0.42, 1.0)
     n_bands = [Band("n", [switch]), Band("n", [pair_a, pair_b])]
     p_bands = [Band("plvt", [load_a, load_b]), Band("p", [cross]), Band("p", [triode])]

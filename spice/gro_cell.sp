@@ -13,8 +13,8 @@ XM3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=
 XM4 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
 
 * Vc loads
-XM5 OUTN VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 as=0.5075 ad=0.5075 ps=4.08 pd=4.08 $ low Vt; 1 ns at Vc from 0.42 V (ss) to 1.26 V (ff)
-XM6 OUTP VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
+XM5 OUTN VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ low Vt, wide enough for 1 ns at ss with about 18 fF of drawn wiring on each ring net
+XM6 OUTP VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 
 * triode bandwidth extension
 XM7 OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, a small fixed share that holds ss under 2 GHz/V
