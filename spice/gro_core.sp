@@ -21,13 +21,13 @@ XO1 P1 N1 ENB VSS DTS1 VDD VSS phase_out
 XO2 P2 N2 VSS VSS DTS2 VDD VSS phase_out
 XO3 P3 N3 VSS VSS DTS3 VDD VSS phase_out
 
-* EN drivers. Their delay (40 ps at tt) sets the first period. Stage 1 answers ENI in about 68 ps
-* from the held state and the stages after it lag by about 17 ps, so EN to stage 1's first
-* crossing should take 17 ps under one step.
-XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ releases the hold, not timed
-XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ the timed edge, PMOS kept fast for ss
-XE4 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* EN drivers, skewed for the rising edge. Their delay (about 20 ps at tt) and stage 1's answer
+* from the held state (about 90 ps) come first, and stage 2's first step runs about 13 ps long,
+* so the driver is as fast as it can usefully be made. Wider devices gain under 0.1% at ss.
+XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ releases the hold, not timed, so kept off the EN load
+XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.15 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ ENB carries XE3 and the clamp gates of stages 0 and 1
+XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ the timed edge, PMOS kept fast for ss
+XE4 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * replicas of the prescaler's clock pins (two TSPC stages) on the unused converters
 XL1P VDD DTS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
