@@ -311,10 +311,10 @@ def phase_out_bands():
 
 
 def driver_bands():
-    first_n = Strip(["VSS", "ENB"] * 6 + ["VSS"], ["EN"] * 12, 3.5)
+    first_n = Strip(["VSS", "ENB"] * 7 + ["VSS"], ["EN"] * 14, 4.0)
     second_n = Strip(["ENI", "VSS", "ENI"], ["ENB", "ENB"], 0.5)
     first_p = Strip(["VDD", "ENB", "VDD"], ["EN", "EN"], 0.5)
-    second_p = Strip(["VDD", "ENI"] * 6 + ["VDD"], ["ENB"] * 12, 3.0)
+    second_p = Strip(["VDD", "ENI"] * 6 + ["VDD"], ["ENB"] * 12, 4.0)
     n_bands = [Band("n", [first_n]), Band("n", [second_n])]
     p_bands = [Band("p", [first_p]), Band("p", [second_p])]
     return n_bands, p_bands, ["EN", "VDD", "ENB", "ENI", "VSS"]

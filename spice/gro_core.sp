@@ -21,12 +21,13 @@ XO1 P1 N1 ENB VSS DTS1 VDD VSS phase_out
 XO2 P2 N2 VSS VSS DTS2 VDD VSS phase_out
 XO3 P3 N3 VSS VSS DTS3 VDD VSS phase_out
 
-* EN drivers, skewed for the rising edge. Their delay (about 20 ps at tt) and stage 1's answer
-* from the held state (about 90 ps) come first, and stage 2's first step runs about 13 ps long,
-* so the driver is as fast as it can usefully be made. Wider devices gain under 0.1% at ss.
+* EN drivers, skewed for the rising edge. The driver delay and stage 1's answer from the held
+* state grow at ss and shrink at ff, so the first period runs long at ss and short at ff by
+* about the same amount with these sizes. A replica of this chain sits in start_stop and must
+* keep the same sizes.
 XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ releases the hold, not timed, so kept off the EN load
-XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.15 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ ENB carries XE3 and the clamp gates of stages 0 and 1
-XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ the timed edge, PMOS kept fast for ss
+XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ ENB carries XE3 and the clamp gates of stages 0 and 1
+XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ the timed edge, PMOS kept fast for ss
 XE4 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * replicas of the prescaler's clock pins (two TSPC stages) on the unused converters
