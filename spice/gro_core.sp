@@ -21,13 +21,14 @@ XO1 P1 N1 ENB VSS DTS1 VDD VSS phase_out
 XO2 P2 N2 VSS VSS DTS2 VDD VSS phase_out
 XO3 P3 N3 VSS VSS DTS3 VDD VSS phase_out
 
-* EN drivers. Their delay (40 ps at tt) sets the first period. Stage 1 answers ENI in about 68 ps
-* from the held state and the stages after it lag by about 17 ps, so EN to stage 1's first
-* crossing should take 17 ps under one step.
-XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ releases the hold, not timed
-XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ the timed edge, PMOS kept fast for ss
-XE4 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* EN drivers, skewed for the rising edge. The driver delay and stage 1's answer from the held
+* state grow at ss and shrink at ff, so the first period runs long at ss and short at ff by
+* about the same amount with these sizes. A replica of this chain sits in start_stop and must
+* keep the same sizes.
+XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ releases the hold, not timed, so kept off the EN load
+XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ ENB carries XE3 and the clamp gates of stages 0 and 1
+XE3 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ the timed edge, PMOS kept fast for ss
+XE4 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * replicas of the prescaler's clock pins (two TSPC stages) on the unused converters
 XL1P VDD DTS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -43,19 +44,4 @@ XCV2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCV3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCV4 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* wire estimates
-CwP0 P0 VSS 4f $ wire estimate, 25 um of met1 and met2
-CwN0 N0 VSS 4f $ wire estimate
-CwP1 P1 VSS 4f $ wire estimate
-CwN1 N1 VSS 4f $ wire estimate
-CwP2 P2 VSS 4f $ wire estimate
-CwN2 N2 VSS 4f $ wire estimate
-CwP3 P3 VSS 4f $ wire estimate
-CwN3 N3 VSS 4f $ wire estimate
-CwENI ENI VSS 4f $ wire estimate, driver placed beside stage 1
-CwENB ENB VSS 4f $ wire estimate
-CwD0 DTS0 VSS 2f $ wire estimate, to the cell edge
-CwD1 DTS1 VSS 2f $ wire estimate
-CwD2 DTS2 VSS 2f $ wire estimate
-CwD3 DTS3 VSS 2f $ wire estimate
 .ends gro_core
