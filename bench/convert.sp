@@ -7,19 +7,19 @@ didring conversion across coarse boundaries
 * three windows, 9.3 ns, 2.6 ns and 0.3 ns, each opening about 36 ns after the previous one
 * closes, just over the shortest WIN low time; the first opens once the logic has armed after
 * RST_N
-.param t_win1 = 30n
-.param t_det1 = 33n
+.param t_win1 = 50n
+.param t_det1 = 53n
 .param t_int1 = 9.3n
-.param t_win2 = 79n
-.param t_det2 = 81n
+.param t_win2 = 99n
+.param t_det2 = 101n
 .param t_int2 = 2.6n
-.param t_win3 = 120n
-.param t_det3 = 122n
+.param t_win3 = 140n
+.param t_det3 = 142n
 .param t_int3 = 0.3n
 
 .control
 set windows = 3
-set tstop = 151n
+set tstop = 171n
 .endc
 
 .include bench/convert.inc

@@ -5,8 +5,8 @@ didring conversion near full scale
 .include bench/logic_io.inc
 
 * one window of 125.4 ns, code 1003; the other windows lie past the end of the run
-.param t_win1 = 30n
-.param t_det1 = 33n
+.param t_win1 = 50n
+.param t_det1 = 53n
 .param t_int1 = 125.4n
 .param t_win2 = 400n
 .param t_det2 = 402n
@@ -17,7 +17,7 @@ didring conversion near full scale
 
 .control
 set windows = 1
-set tstop = 188.5n
+set tstop = 207n
 .endc
 
 .include bench/convert.inc

@@ -5,11 +5,11 @@ didring conversion across the middle of the range
 .include bench/logic_io.inc
 
 * two windows, 64.3 ns and 100.7 ns; the third lies past the end of the run
-.param t_win1 = 30n
-.param t_det1 = 33n
+.param t_win1 = 50n
+.param t_det1 = 53n
 .param t_int1 = 64.3n
-.param t_win2 = 130n
-.param t_det2 = 132n
+.param t_win2 = 155n
+.param t_det2 = 157n
 .param t_int2 = 100.7n
 .param t_win3 = 500n
 .param t_det3 = 502n
@@ -17,7 +17,7 @@ didring conversion across the middle of the range
 
 .control
 set windows = 2
-set tstop = 261n
+set tstop = 287n
 .endc
 
 .include bench/convert.inc

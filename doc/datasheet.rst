@@ -10,16 +10,25 @@ current only while an interval is measured.
 Operation
 ---------
 
-You open a window by raising WIN. The first rising edge of DET inside the window sets EN, which
-releases the ring and the prescaler together. The ring steps through eight phase states per 1 ns
-period. Its stage-0 converter clocks a divide-by-four prescaler, and the prescaler's Q1 output
-clocks two six-bit counters in the logic.
+You open a window by raising WIN. The first rising edge of DET inside an armed window sets the
+start flip-flop, whose output EN releases the ring and the prescaler together. The ring steps
+through eight phase states per 1 ns period. Its stage-0 converter clocks a divide-by-four
+prescaler, and the prescaler's Q1 output clocks two six-bit counters in the logic.
 
-When WIN falls, the four phase latches and the first pair of prescaler latches (PA) sample at
-once. A second pair (PB) samples a delay D later, and HALT follows after the halt delay. HALT
-clears EN, which stops the ring, resets its phase and resets the prescaler. The logic holds the
-samples and counts on the HALT edge, synchronises to CLK, decodes and raises VALID for one CLK
-cycle. The counters are cleared at that readout, and the next window can then be armed.
+Both timing edges stay on transistors. DET and WIN pass identical input stages into identical
+set-only flip-flops: the start flip-flop, gated by WIN and by ARM from the logic, and its copy,
+which WIN falling sets. The copy drives the sample clock CK through a replica of the ring's EN
+drivers, and the start path carries a copy of a ring stage on VC, so the ring's first transition
+comes one LSB after the start-equivalent of the sampling instant at every corner and the code is
+the truncated interval.
+
+When WIN falls, CK rises and the four phase latches and the first pair of prescaler latches (PA)
+sample at once. A second pair (PB) samples a delay D later, and HALT follows after the halt
+delay. HALT clears the start flip-flop, which stops the ring, resets its phase and resets the
+prescaler. The logic holds the samples and counts on the HALT edge, synchronises to CLK, decodes
+and raises VALID for one CLK cycle. At that readout it pulses CLR, which clears the stop copy (so
+CK and HALT fall) and the counters, and one CLK cycle later it raises ARM if WIN is low. A later
+DET edge in the same window, or one just after WIN falls, never clears EN.
 
 The code is {H[4:0], P[1:0], F[2:0]}. F is the ring phase, P the prescaler state and H the count of
 completed 4 ns prescaler cycles. The decode takes P from PB when the stage-0 sign is high (F is 0
@@ -54,7 +63,14 @@ Ports
      - ranging window, high while open, its falling edge is the stop event
    * - CLK, RST_N
      - input
-     - 125 MHz system clock, asynchronous active-low reset
+     - 125 MHz system clock, asynchronous active-low reset that also clears both flip-flops of
+       start_stop
+   * - ARM, CLR
+     - internal
+     - from the logic to start_stop: ARM gates DET, CLR clears the stop copy at readout
+   * - EN, CK, HALT
+     - internal
+     - start flip-flop output, sample clock, and the stop event after the halt delay
    * - CODE[9:0]
      - output
      - result, valid while VALID is high and held until the next result
@@ -84,9 +100,12 @@ Timing requirements
    * - Requirement
      - Value
    * - WIN low time between windows
-     - 4 CLK cycles plus the halt delay (about 33 ns at 125 MHz)
+     - 4 CLK cycles plus the halt delay and the logic's output delay (34 ns at 125 MHz; the
+       testbenches use 36 ns)
    * - DET after WIN rising
-     - at least the halt delay, because HALT still holds EN clear until then
+     - 150 ps or more
+   * - RST_N at power-up
+     - not needed for start_stop, which has its own power-on clear
    * - Intervals of 128 ns or more
      - read as OVF with CODE 1023
 
