@@ -97,27 +97,26 @@ XSTAGE sp sn sop son VC VDD VDD VSS gro_cell
 XSO sop so VDD VSS start_stop_inv wn=1.5 wp=3 $ its threshold sets the share of the delay that the Vc load holds
 
 * EN driver, with Q loaded as the CK driver loads its copy
-XEB so EN VDD VSS start_stop_inv wn=4 wp=12 $ 57 um of gro_core's EN drivers, rise favoured
-XEP q qpad VDD VSS start_stop_inv wn=2 wp=4 $ pads Q to the 12 um that XCA puts on QC
+XEB so EN VDD VSS start_stop_inv wn=2 wp=6 $ 8 um of gro_core's EN drivers, rise favoured
+XEP q qpad VDD VSS start_stop_inv wn=1 wp=2 $ pads Q to the 9 um that XCA puts on QC
 
 * other loads of EN, driven from the latch's other side so they stay off the timed edge
 XLA qb ENL VDD VSS start_stop_inv wn=1 wp=2 $ a logic pin, the prescaler's reset inverter and wire
 
 * CK driver, the EN driver scaled by three
-XCA qc qci VDD VSS start_stop_inv wn=4 wp=8 $ drives XCB at a fan-out of four
-XCB qci cke VDD VSS start_stop_inv wn=12 wp=36 $ XEB times three
+XCA qc qci VDD VSS start_stop_inv wn=3 wp=6 $ drives XCB at a fan-out of about three
+XCB qci cke VDD VSS start_stop_inv wn=6 wp=18 $ XEB times three
 XLAC qcb enlc VDD VSS start_stop_inv wn=1 wp=2 $ dummy of the ENL buffer
 
 * Replica of gro_core's EN drivers, every width times three. CK carries about three times
 * ENI's load: four latch clocks (8 um NMOS, 7.4 um PMOS), the clock inverters and D-path pins
 * (about 6 um) and 10 fF of wire, against stage 1's 4 um gating switch and 4 fF on ENI.
-XRE1 renb cke VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XRE2 renb cke VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.15 as=48.72 ad=48.72 ps=336.58 pd=336.58
-XRE3 CK renb VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 as=41.76 ad=41.76 ps=288.58 pd=288.58
-XRE4 CK renb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XRE1 renb cke VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRE2 renb cke VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XRE3 CK renb VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps=72.58 pd=72.58
+XRE4 CK renb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * loads of ENB in gro_core, the two hold switches, times three
 XRL1 VSS renb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XRL2 VSS renb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
-CwRENB renb VSS 52f $ wire estimate, three times the 17.4 fF on ENB as drawn
 .ends start_stop

@@ -11,18 +11,26 @@ class-AB unity buffer.
 ```
  VCIN --[vc_buffer]-- VCB ==== Vc line ==== VC --+-- MIM decap
                                                  |
- EN ---------------------+-----------------------+------------------------+
-                         |                                                |
-                  [gro_core: 4 x gro_cell + 4 x phase_out]                |
-                   ring nodes P0/N0 .. P3/N3      DTS0 ---> [prescaler] --+--> Q1, Q2
-                         |                                                |
- WIN ---> [sampler: 4 phase latches, PA and PB latches, delay D, halt delay]
-                         |  F[3:0], PA[1:0], PB[1:0], HALT
-                         v
- DET, CLK, RST_N --> [didring_ctrl, SystemVerilog] <-- Q1
-                         |
-                         +--> EN, CODE[9:0], VALID, OVF, NOHIT, BAD_PHASE, SHORT_GAP
+ DET, WIN --> [start_stop: start flip-flop, stop copy, CK replica driver] <-- ARM, CLR
+                 |  EN                         |  CK             ^ HALT
+                 v                             v                 |
+            [gro_core: 4 x gro_cell + 4 x phase_out]             |
+             ring nodes P0/N0 .. P3/N3    DTS0 ---> [prescaler] --+--> Q1, Q2
+                        |                                         |
+                        +--> [sampler: 4 phase latches, PA and PB latches, delay D, halt delay]
+                                  |  F[3:0], PA[1:0], PB[1:0], HALT
+                                  v
+ WIN, CLK, RST_N, EN --> [didring_ctrl, SystemVerilog] <-- Q1
+                                  |
+                                  +--> ARM, CLR, CODE[9:0], VALID, OVF, NOHIT, BAD_PHASE, SHORT_GAP
 ```
+
+Both timing edges are on transistors. DET and WIN pass identical input stages into identical
+set-only flip-flops in start_stop. The start flip-flop drives the ring's EN through a copy of a
+ring stage on VC, and the stop copy drives the latch clocks through a replica of the ring's EN
+drivers, so the start and stop latencies match by construction at every corner. The logic arms
+the start flip-flop with ARM, takes its hit flag from EN, and clears the stop copy with CLR at
+readout.
 
 The code is {H[4:0], P[1:0], F[2:0]}: F is the ring phase sampled at the stop event, P the state of
 a divide-by-four prescaler clocked by the ring, and H the count of 4 ns prescaler cycles kept in the
