@@ -32,6 +32,8 @@ POOL_GUARD_S = 3e-12
 # latch outputs allowed to be unresolved at the end of their windows in one run
 MAX_UNRESOLVED = 2
 
+LATCH_OUTPUTS = ["v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)"]
+
 
 def read_waves(path):
     """Read the bench's wrdata table and check its header against WAVE_COLUMNS."""
@@ -167,8 +169,8 @@ def logic_bit(value, supply):
     return None
 
 
-def measure(folder):
-    """Every figure of one run, in the order printed."""
+def read_run(folder):
+    """The bench's figures and waveforms, with the supply checked."""
     figures = read_figures(os.path.join(folder, "sampler_figures.txt"))
     for name in ("vdd_v", "sampler_current_a", "prescaler_current_a"):
         if name not in figures:
@@ -177,11 +179,12 @@ def measure(folder):
     if not 1.0 < supply < 2.5:
         raise MeasureError(f"supply of {supply} V is out of range")
     waves = read_waves(os.path.join(folder, "sampler_waves.txt"))
-    time = waves["time"]
-    half = supply / 2
+    return figures, supply, waves
 
-    # start, ring steps and step size
-    enable = [when for when, direction in crossings(time, waves["v(en)"], half) if direction > 0]
+
+def ring_timing(waves, half):
+    """Ring steps after EN, the stage-0 wraps and falls, the mean step and the start latency."""
+    enable = [when for when, direction in crossings(waves["time"], waves["v(en)"], half) if direction > 0]
     if not enable:
         raise MeasureError("EN never rises")
     enable_time = enable[0]
@@ -192,16 +195,20 @@ def measure(folder):
         raise MeasureError("fewer than four ring periods")
     step = (wraps[-1] - wraps[1]) / (8 * (len(wraps) - 2))
     start_latency = wraps[0] - enable_time - 8 * step
+    return {"steps": steps, "wraps": wraps, "falls": falls, "step": step, "start_latency": start_latency}
 
-    # stop events and what each latch kept
+
+def stop_windows(waves, half, supply, settled):
+    """Each stop event after the ring settled, as (stop, WIN rising, HALT rising), and the bit
+    that every latch output kept at the end of its window."""
+    time = waves["time"]
     win = crossings(time, waves["v(win)"], half)
-    stops = [when for when, direction in win if direction < 0 and when > wraps[1]]
+    stops = [when for when, direction in win if direction < 0 and when > settled]
     rises = [when for when, direction in win if direction > 0]
     halts = [when for when, direction in crossings(time, waves["v(halt)"], half) if direction > 0]
     if len(stops) < 8:
         raise MeasureError(f"only {len(stops)} stop events after the ring settled")
-    outputs = ["v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)"]
-    kept = {name: [] for name in outputs}
+    kept = {name: [] for name in LATCH_OUTPUTS}
     windows = []
     for stop in stops:
         ends = [when for when in rises if when > stop]
@@ -212,7 +219,7 @@ def measure(folder):
         if not halt:
             raise MeasureError(f"no HALT before WIN rises again after {stop * 1e9:.3f} ns")
         windows.append((stop, end, halt[0]))
-        for name in outputs:
+        for name in LATCH_OUTPUTS:
             kept[name].append(logic_bit(value_at(time, waves[name], end - 20e-12), supply))
 
     # A stop that lands within a few picoseconds of a latch's decision point can leave it
@@ -221,9 +228,12 @@ def measure(folder):
     unresolved = sum(bits.count(None) for bits in kept.values())
     if unresolved > MAX_UNRESOLVED:
         raise MeasureError(f"{unresolved} latch outputs unresolved at the end of their windows")
+    return windows, kept, unresolved
 
-    # sampling delay of each latch, from the bits it kept
-    period = 8 * step
+
+def sampling_delays(waves, stops, kept, period):
+    """Range of the sampling delay of every latch, pooled across latches of one clock."""
+    time = waves["time"]
     stage_crossings = [crossings(time, waves[f"s{stage}"], 0.0) for stage in range(4)]
     prescaler_crossings = [crossings(time, waves[name], 0.0) for name in ("q1d", "q2d")]
     delay = {}
@@ -240,8 +250,12 @@ def measure(folder):
     for name in ("pa", "pb"):
         first, second = delay[f"{name}0"], delay[f"{name}1"]
         delay[f"{name}0"], delay[f"{name}1"] = pool(first, [second]), pool(second, [first])
+    return delay, prescaler_crossings
 
-    # margins around every prescaler change, in WIN time, worst end of each delay range
+
+def prescaler_margins(delay, prescaler_crossings, wraps, falls, period):
+    """The four margins around every prescaler change, in WIN time, at the worst end of each
+    delay range."""
     phase_low, phase_high = delay["f0"]
     changes = sorted((when, bit) for bit in range(2) for when, _ in prescaler_crossings[bit])
     margins = {"tp": [], "pa_f4": [], "pb_f0": [], "pb_f3": []}
@@ -256,20 +270,26 @@ def measure(folder):
         change, bit = this[0]
         next_change, next_bit = following[0]
         pa_low, pa_high = delay[f"pa{bit}"]
-        pb_low, pb_high = delay[f"pb{bit}"]
+        pb_low, _ = delay[f"pb{bit}"]
         margins["tp"].append((change - pa_high) - (wrap - phase_low))
         margins["pa_f4"].append((fall - phase_high) - (change - pa_low))
         margins["pb_f0"].append((wrap - phase_high) - (change - pb_low))
         margins["pb_f3"].append((next_change - delay[f"pb{next_bit}"][1]) - (fall - phase_low))
     if len(margins["tp"]) < 8:
         raise MeasureError(f"only {len(margins['tp'])} prescaler changes with a full period around them")
+    return margins
 
-    # PB settling against HALT
+
+def halt_timing(waves, half, windows, kept, delay):
+    """HALT against the settled PB outputs, the halt delay, and the PB latch resolution, over
+    the stops where the decode uses PB (s0 = 1); elsewhere PB may resolve slowly."""
+    time = waves["time"]
     decision = [[when for when, direction in crossings(time, waves[f"pb{bit}d"], half) if direction < 0]
                 for bit in range(2)]
     toggles = [crossings(time, waves[f"v(pb{bit})"], half) for bit in range(2)]
-    # PB counts only where the decode uses it (s0 = 1); elsewhere it may resolve slowly
     used = [index for index in range(len(windows)) if kept["v(f0)"][index] == 1]
+
+    # slowest decision-to-output delay of a PB latch that changed
     latch_delay = []
     for bit in range(2):
         for index in used:
@@ -281,8 +301,9 @@ def measure(folder):
     if not latch_delay:
         raise MeasureError("the PB outputs never changed where they are used")
     latch_delay = max(latch_delay)
+
+    # settling of both PB outputs after each stop, changed or not
     halt_margin = []
-    halt_delay = [halt - stop for stop, _, halt in windows]
     resolution = []
     for index in used:
         stop, end, halt = windows[index]
@@ -296,8 +317,13 @@ def measure(folder):
             settled.append(ready)
             resolution.append(ready - stop - delay[f"pb{bit}"][0])
         halt_margin.append(halt - max(settled))
+    halt_delay = [halt - stop for stop, _, halt in windows]
+    return {"halt_margin": min(halt_margin), "halt_delay": max(halt_delay), "resolution": max(resolution)}
 
-    # decoded code against ring steps referred to the EN port
+
+def code_errors(windows, kept, steps, start_latency):
+    """Largest decoded code error, modulo 32, against the ring steps referred to the EN port,
+    and the count of invalid phase patterns."""
     step_times = [when for when, _, _ in steps]
     code_error = 0
     invalid = 0
@@ -313,24 +339,46 @@ def measure(folder):
         state = (kept[f"v({sampled}0)"][index], kept[f"v({sampled}1)"][index])
         if None in state:
             continue
-        prescaler = PRESCALER_STATE[state]
-        decoded = prescaler * 8 + PHASE_STATE[phase]
+        decoded = PRESCALER_STATE[state] * 8 + PHASE_STATE[phase]
         counted = sum(1 for when in step_times if when < stop + start_latency)
         error = (decoded - counted) % 32
         code_error = max(code_error, min(error, 32 - error))
+    return code_error, invalid
 
-    # figures in LSB of the measured step
-    lsb = {name: min(values) / step for name, values in margins.items()}
-    lsb["halt_margin"] = min(halt_margin) / step
-    lsb["halt_delay"] = max(halt_delay) / step
-    slack = min(lsb["tp"] - TP_MIN, lsb["pa_f4"] - WINDOW_MIN, lsb["pb_f0"] - WINDOW_MIN,
-                lsb["pb_f3"] - WINDOW_MIN, lsb["halt_margin"] - WINDOW_MIN, HALT_MAX - lsb["halt_delay"])
-    middle = {name: (low + high) / 2 for name, (low, high) in delay.items()}
-    phase_middles = [middle[f"f{stage}"] for stage in range(4)]
+
+def supply_power(figures, supply):
+    """Sampler and prescaler power in mW from their supply currents."""
     sampler_power = -figures["sampler_current_a"] * supply * 1e3
     prescaler_power = -figures["prescaler_current_a"] * supply * 1e3
     if sampler_power <= 0 or prescaler_power <= 0:
         raise MeasureError("a supply current has the wrong sign")
+    return sampler_power, prescaler_power
+
+
+def measure(folder):
+    """Every figure of one run, in the order printed."""
+    figures, supply, waves = read_run(folder)
+    half = supply / 2
+    ring = ring_timing(waves, half)
+    step = ring["step"]
+    period = 8 * step
+
+    windows, kept, unresolved = stop_windows(waves, half, supply, ring["wraps"][1])
+    stops = [stop for stop, _, _ in windows]
+    delay, prescaler_crossings = sampling_delays(waves, stops, kept, period)
+    margins = prescaler_margins(delay, prescaler_crossings, ring["wraps"], ring["falls"], period)
+    halt = halt_timing(waves, half, windows, kept, delay)
+    code_error, invalid = code_errors(windows, kept, ring["steps"], ring["start_latency"])
+    sampler_power, prescaler_power = supply_power(figures, supply)
+
+    # figures in LSB of the measured step
+    lsb = {name: min(values) / step for name, values in margins.items()}
+    lsb["halt_margin"] = halt["halt_margin"] / step
+    lsb["halt_delay"] = halt["halt_delay"] / step
+    slack = min(lsb["tp"] - TP_MIN, lsb["pa_f4"] - WINDOW_MIN, lsb["pb_f0"] - WINDOW_MIN,
+                lsb["pb_f3"] - WINDOW_MIN, lsb["halt_margin"] - WINDOW_MIN, HALT_MAX - lsb["halt_delay"])
+    middle = {name: (low + high) / 2 for name, (low, high) in delay.items()}
+    phase_middles = [middle[f"f{stage}"] for stage in range(4)]
 
     return {
         "margin_min_lsb": slack,
@@ -345,12 +393,12 @@ def measure(folder):
         "stop_events": len(windows),
         "unresolved_samples": unresolved,
         "d_lsb": ((middle["pb0"] - middle["pa0"]) + (middle["pb1"] - middle["pa1"])) / 2 / step,
-        "resolution_lsb": max(resolution) / step,
+        "resolution_lsb": halt["resolution"] / step,
         "delay_uncertainty_lsb": max(delay[name][1] - delay[name][0]
                                      for name in ("f0", "pa0", "pa1", "pb0", "pb1")) / step,
         "sample_latency_lsb": middle["f0"] / step,
-        "start_latency_lsb": start_latency / step,
-        "latency_residual_lsb": (middle["f0"] - start_latency) / step,
+        "start_latency_lsb": ring["start_latency"] / step,
+        "latency_residual_lsb": (middle["f0"] - ring["start_latency"]) / step,
         "clock_skew_lsb": (max(phase_middles) - min(phase_middles)) / step,
         "step_ps": step * 1e12,
         "sampler_power_mw": sampler_power,
