@@ -4,11 +4,12 @@ didring sampler timing bench
 .include $ROOT/bench/logic_io.inc
 .include $ROOT/bench/vc_search.inc
 
-* WIN schedule of the first run: four stops from 6.6 ns, 2 ns apart
+* WIN schedule of the first run: four stops from 6.6 ns, 2 ns apart, each held for 1.8 ns so
+* that the supply current of a held stop can be taken after HALT at every corner
 .param win_start = 6.6n
 .param win_second = 1u
 .param win_period = 2n
-.param win_low = 1.45n
+.param win_low = 1.8n
 .param win_edges = 4
 
 * hold the supplies at zero while the Vc search runs
@@ -80,12 +81,14 @@ let s0 = v(p0) - v(n0)
 meas tran supply_v find v(vdd) at=2n
 meas tran sampler_a avg i(vdds) from=2.5n to=6.5n
 meas tran prescaler_a avg i(vddp) from=2.5n to=6.5n
+meas tran sampler_hold_a avg i(vdds) from=8n to=8.4n
 meas tran period_start when s0=0 rise=8
 meas tran period_stop when s0=0 rise=12
 let const.ring_period = (period_stop - period_start)/4
 echo "vdd_v = $&supply_v" > sampler_figures.txt
 echo "sampler_current_a = $&sampler_a" >> sampler_figures.txt
 echo "prescaler_current_a = $&prescaler_a" >> sampler_figures.txt
+echo "sampler_hold_current_a = $&sampler_hold_a" >> sampler_figures.txt
 echo "ring_period_s = $&const.ring_period" >> sampler_figures.txt
 
 * place the two stop trains
@@ -102,6 +105,7 @@ set value = "$&const.win_second"
 alterparam win_second = $value
 set value = "$&const.edges"
 alterparam win_edges = $value
+alterparam win_low = 1.45e-9
 reset
 
 * run the trains and write the waveforms for the post step

@@ -172,7 +172,7 @@ def logic_bit(value, supply):
 def read_run(folder):
     """The bench's figures and waveforms, with the supply checked."""
     figures = read_figures(os.path.join(folder, "sampler_figures.txt"))
-    for name in ("vdd_v", "sampler_current_a", "prescaler_current_a"):
+    for name in ("vdd_v", "sampler_current_a", "prescaler_current_a", "sampler_hold_current_a"):
         if name not in figures:
             raise MeasureError(f"sampler_figures.txt has no {name}")
     supply = figures["vdd_v"]
@@ -403,6 +403,7 @@ def measure(folder):
         "step_ps": step * 1e12,
         "sampler_power_mw": sampler_power,
         "prescaler_power_mw": prescaler_power,
+        "sampler_hold_current_ua": -figures["sampler_hold_current_a"] * 1e6,
     }
 
 

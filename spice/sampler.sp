@@ -61,16 +61,26 @@ XMP7R O ROB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 .ends
 
 * differential-to-single converter, a copy of the ring's with a footer on the N side
-* The N branch conducts whenever N is high. The footer opens once HALT rises, so the copy
-* draws no current while the ring runs (CK low) nor after a stop.
+* Both devices on ENF keep the copy idle while the ring runs: the footer opens the N branch and
+* the precharge holds O high. Once the stop has passed, N is low and the copy draws nothing.
 .subckt sampler_dts P N OUT ENF VDD VSS
 XDA x N f VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDF f ENF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XDA, so it adds little delay
 XDB x x VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDC o P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDD o x VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDK o ENF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, off before the edge
 XI1 OUT o VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XI2 OUT o VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends
+
+* gate loads of one prescaler output: two latch inputs, the Johnson feedback input and a logic pin
+.subckt sampler_qload A VDD VSS
+XL1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL2 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL3 VDD A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL4 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL5 A Y VDD VSS sampler_inv wn=0.42 wp=0.84
 .ends
 
 .subckt sampler CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS
@@ -96,22 +106,26 @@ XPA1 Q2 Q2B CKA PA1 VDD VSS sampler_latch
 XPB0 Q1 Q1B CKD PB0 VDD VSS sampler_latch
 XPB1 Q2 Q2B CKD PB1 VDD VSS sampler_latch
 
-* PB delay D, a converter and a TSPC stage as in the t_p path, then nine inverters
-* The TSPC copy has D tied high, so its output falls on the clock. CKR resets it directly
-* rather than through the converter, so that stops can follow each other 2 ns apart.
-XCKB CK CKB VDD VSS sampler_inv wn=0.5 wp=1
-XDD CKB CK DOUT H10 VDD VSS sampler_dts
-XDI DOUT DCLK VDD VSS sampler_inv wn=0.5 wp=1
-XDT DCLK VDD DO CKR CK VDD VSS sampler_tspc
-XDB1 DO D1 VDD VSS sampler_inv wn=0.5 wp=1 $ minimum inverters, about 0.2 LSB each
+* PB delay D, copies of the t_p path: the ring's converter with its output inverter, a prescaler
+* flip-flop and its output buffer, each loaded as the original, then inverters to centre D
+* between its limits. Square edges drive the converter copy. Ring-like edges shaped by poly
+* resistors made it 2.2 times slower at ss than at ff, against 1.6 times for the ring's own
+* converter and 1.8 times with square edges, because the resistors and MIM capacitors follow
+* the corner while the ring's slopes are held by Vc.
+XDI CK DCKB VDD VSS sampler_inv wn=0.5 wp=1
+XDP DCKB DP VDD VSS sampler_inv wn=0.5 wp=1
+XDN CK DN VDD VSS sampler_inv wn=0.5 wp=1
+XDC DP DN DOUT CK VDD VSS sampler_dts
+XDT DOUT VDD DO CKR CK VDD VSS sampler_tspc
+XDL DOUT VDD DL CKR CK VDD VSS sampler_tspc $ the prescaler's second flip-flop, as a load
+XDQ DO DQ VDD VSS sampler_inv wn=1.5 wp=3
+XDQL DQ VDD VSS sampler_qload
+XDB1 DQ D1 VDD VSS sampler_inv wn=0.42 wp=0.84 $ as Q1B
 XDB2 D1 D2 VDD VSS sampler_inv wn=0.5 wp=1
 XDB3 D2 D3 VDD VSS sampler_inv wn=0.5 wp=1
 XDB4 D3 D4 VDD VSS sampler_inv wn=0.5 wp=1
-XDB5 D4 D5 VDD VSS sampler_inv wn=0.5 wp=1
-XDB6 D5 D6 VDD VSS sampler_inv wn=0.5 wp=1
-XDB7 D6 D7 VDD VSS sampler_inv wn=0.5 wp=1
-XDB8 D7 D8 VDD VSS sampler_inv wn=0.5 wp=1
-XDB9 D8 CKD VDD VSS sampler_inv wn=0.7 wp=1.4 $ drives two latch clocks, sized to set D
+XDB5 D4 D5 VDD VSS sampler_inv wn=0.5 wp=1.5
+XDB6 D5 CKD VDD VSS sampler_inv wn=1.5 wp=4 $ a sharp edge, so the PB latches sample as promptly after CKD as the phase latches after CK
 
 * halt delay, a second TSPC copy and eleven inverters after CKD
 XHT CKD VDD HO CKR CK VDD VSS sampler_tspc
@@ -131,4 +145,5 @@ XHB11 H10 HALT VDD VSS sampler_inv wn=1 wp=2 $ drives the logic pin
 CwCK CK VSS 10f $ wire estimate, clock spine over eight latches
 CwCKA CKA VSS 4f $ wire estimate
 CwCKD CKD VSS 4f $ wire estimate
+CwDOUT DOUT VSS 2f $ wire estimate, as on DTS0
 .ends

@@ -41,7 +41,8 @@ def sign_at(points, when):
 
 def write_run(folder, tp=(190e-12, 185e-12, 195e-12, 180e-12), phase_delay=60e-12,
               pa_delay=60e-12, pb_delay=460e-12, halt_delay=lambda index: 700e-12,
-              start_latency=60e-12, edges=64, supply=SUPPLY, header=None, corrupt=None):
+              start_latency=60e-12, edges=64, supply=SUPPLY, header=None, corrupt=None,
+              hold_current=-2.5e-07):
     """Write sampler_waves.txt and sampler_figures.txt for an ideal ring and ideal latches."""
     train = 2 * PERIOD + PERIOD / edges
     first = 3.5e-9 + 3e-12
@@ -121,7 +122,8 @@ def write_run(folder, tp=(190e-12, 185e-12, 195e-12, 180e-12), phase_delay=60e-1
     text = " ".join(header) + "\n" + "\n".join(" ".join(f"{value!s:>}" for value in row) for row in rows)
     (folder / "sampler_waves.txt").write_text(text + "\n")
     (folder / "sampler_figures.txt").write_text(
-        f"vdd_v = {supply}\nsampler_current_a = -2e-05\nprescaler_current_a = -4e-05\n")
+        f"vdd_v = {supply}\nsampler_current_a = -2e-05\nprescaler_current_a = -4e-05\n"
+        f"sampler_hold_current_a = {hold_current}\n")
 
 
 @pytest.fixture(scope="module")
@@ -156,6 +158,7 @@ def test_delays_known(nominal):
     assert nominal["stop_events"] == 128
     assert nominal["sampler_power_mw"] == pytest.approx(0.036)
     assert nominal["prescaler_power_mw"] == pytest.approx(0.072)
+    assert nominal["sampler_hold_current_ua"] == pytest.approx(0.25)
 
 
 def test_worst_prescaler_change_in_either_order(tmp_path):
@@ -209,6 +212,11 @@ def test_missing_and_garbled_inputs(tmp_path):
         sampler.measure(str(tmp_path))
     write_run(tmp_path, edges=8)
     (tmp_path / "sampler_figures.txt").write_text("vdd_v = 1.8\n")
+    with pytest.raises(MeasureError):
+        sampler.measure(str(tmp_path))
+    write_run(tmp_path, edges=8)
+    (tmp_path / "sampler_figures.txt").write_text(
+        "vdd_v = 1.8\nsampler_current_a = -2e-05\nprescaler_current_a = -4e-05\n")
     with pytest.raises(MeasureError):
         sampler.measure(str(tmp_path))
 
