@@ -75,8 +75,9 @@ let win_start = 3.5e-9
 let win_second = 0
 let stop_time = 0
 
-* Both transients step at 10 ps. At tt a 5 ps step moved margin_min_lsb from 0.373 to 0.398 and
-* step_ps from 127.3 to 127.2, short of the 0.05% convergence rule, at 1.6 times the CPU time.
+* Both transients step at 10 ps. With 16 stops a train at tt, a 5 ps step moved margin_min_lsb
+* from 0.373 to 0.398 and step_ps from 127.3 to 127.2, short of the 0.05% convergence rule, at
+* 1.6 times the CPU time.
 
 * measure the idle supply currents before the first stop, then the ring period under stops
 * 2 ns apart, because every stop kicks the ring and lengthens its mean period
