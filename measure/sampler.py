@@ -27,6 +27,12 @@ HALT_MAX = 12.0
 # Flip times closer than this to a crossing are treated as either sign, because a latch's
 # offset moves its rising and falling decision points apart by about a picosecond.
 CROSSING_GUARD_S = 2e-12
+
+# The prescaler latches compare Q with its inverted copy, so their sampling delay differs for a
+# rising and a falling Q (by about 0.6 LSB at ss). Each direction gets its own range. A first,
+# loose range with this guard only tells which change each stop was sampled near.
+ROUGH_GUARD_S = 100e-12
+DIRECTIONS = (1, -1)
 POOL_GUARD_S = 3e-12
 
 # latch outputs allowed to be unresolved at the end of their windows in one run
@@ -96,7 +102,7 @@ def ring_steps(waves, start):
     return steps
 
 
-def sampling_window(edge_times, bits, signal_crossings, initial, low, high):
+def sampling_window(edge_times, bits, signal_crossings, initial, low, high, guard=CROSSING_GUARD_S):
     """Range of sampling delays (after each edge) consistent with every sampled bit.
 
     The input's sign at edge + delay must equal the bit the latch kept; initial is its sign
@@ -114,8 +120,7 @@ def sampling_window(edge_times, bits, signal_crossings, initial, low, high):
         edges_of_segments = [low] + marks + [high]
         for index in range(len(edges_of_segments) - 1):
             if sign == bit:
-                segments.append((edges_of_segments[index] - CROSSING_GUARD_S,
-                                 edges_of_segments[index + 1] + CROSSING_GUARD_S))
+                segments.append((edges_of_segments[index] - guard, edges_of_segments[index + 1] + guard))
             sign = 1 - sign
         allowed = intersect(allowed, segments)
         if not allowed:
@@ -231,8 +236,31 @@ def stop_windows(waves, half, supply, settled):
     return windows, kept, unresolved
 
 
+def direction_windows(edge_times, bits, signal_crossings, initial, low, high):
+    """Sampling-delay range of a prescaler latch for a rising and for a falling input change.
+
+    Each stop is assigned to the direction of the input change nearest to its rough sampling
+    instant, and each direction's stops give that direction's range.
+    """
+    rough_low, rough_high = sampling_window(edge_times, bits, signal_crossings, initial, low, high,
+                                            guard=ROUGH_GUARD_S)
+    rough = (rough_low + rough_high) / 2
+    chosen = {direction: ([], []) for direction in DIRECTIONS}
+    for edge, bit in zip(edge_times, bits):
+        nearest = min(signal_crossings, key=lambda crossing: abs(crossing[0] - edge - rough))
+        chosen[nearest[1]][0].append(edge)
+        chosen[nearest[1]][1].append(bit)
+    windows = {}
+    for direction, (edges, direction_bits) in chosen.items():
+        if len(edges) < 2:
+            raise MeasureError(f"only {len(edges)} stops near {'rising' if direction > 0 else 'falling'} changes")
+        windows[direction] = sampling_window(edges, direction_bits, signal_crossings, initial, low, high)
+    return windows
+
+
 def sampling_delays(waves, stops, kept, period):
-    """Range of the sampling delay of every latch, pooled across latches of one clock."""
+    """Range of the sampling delay of every latch, pooled across latches of one clock. A
+    prescaler latch has one range per direction of its input change, keyed (name, direction)."""
     time = waves["time"]
     stage_crossings = [crossings(time, waves[f"s{stage}"], 0.0) for stage in range(4)]
     prescaler_crossings = [crossings(time, waves[name], 0.0) for name in ("q1d", "q2d")]
@@ -242,39 +270,43 @@ def sampling_delays(waves, stops, kept, period):
                                              initial_sign(waves[f"s{stage}"]), -0.1 * period, 0.9 * period)
     for bit in range(2):
         initial = initial_sign(waves[f"q{bit + 1}d"])
-        delay[f"pa{bit}"] = sampling_window(stops, kept[f"v(pa{bit})"], prescaler_crossings[bit],
-                                            initial, -0.1 * period, 0.9 * period)
-        delay[f"pb{bit}"] = sampling_window(stops, kept[f"v(pb{bit})"], prescaler_crossings[bit],
-                                            initial, -0.1 * period, 1.9 * period)
+        for name, high in (("pa", 0.9), ("pb", 1.9)):
+            windows = direction_windows(stops, kept[f"v({name}{bit})"], prescaler_crossings[bit],
+                                        initial, -0.1 * period, high * period)
+            for direction, window in windows.items():
+                delay[(f"{name}{bit}", direction)] = window
     delay["f0"] = pool(delay["f0"], [delay[f"f{stage}"] for stage in range(1, 4)])
     for name in ("pa", "pb"):
-        first, second = delay[f"{name}0"], delay[f"{name}1"]
-        delay[f"{name}0"], delay[f"{name}1"] = pool(first, [second]), pool(second, [first])
+        for direction in DIRECTIONS:
+            first, second = delay[(f"{name}0", direction)], delay[(f"{name}1", direction)]
+            delay[(f"{name}0", direction)] = pool(first, [second])
+            delay[(f"{name}1", direction)] = pool(second, [first])
     return delay, prescaler_crossings
 
 
 def prescaler_margins(delay, prescaler_crossings, wraps, falls, period):
     """The four margins around every prescaler change, in WIN time, at the worst end of each
-    delay range."""
+    delay range for the direction of that change."""
     phase_low, phase_high = delay["f0"]
-    changes = sorted((when, bit) for bit in range(2) for when, _ in prescaler_crossings[bit])
+    changes = sorted((when, bit, direction) for bit in range(2)
+                     for when, direction in prescaler_crossings[bit])
     margins = {"tp": [], "pa_f4": [], "pb_f0": [], "pb_f3": []}
     for index in range(len(wraps) - 1):
         wrap, next_wrap = wraps[index], wraps[index + 1]
         fall = [when for when in falls if wrap < when < next_wrap]
-        this = [(when, bit) for when, bit in changes if wrap < when < wrap + period / 2]
-        following = [(when, bit) for when, bit in changes if next_wrap < when < next_wrap + period / 2]
+        this = [change for change in changes if wrap < change[0] < wrap + period / 2]
+        following = [change for change in changes if next_wrap < change[0] < next_wrap + period / 2]
         if not fall or not this or not following:
             continue
         fall = fall[0]
-        change, bit = this[0]
-        next_change, next_bit = following[0]
-        pa_low, pa_high = delay[f"pa{bit}"]
-        pb_low, _ = delay[f"pb{bit}"]
+        change, bit, direction = this[0]
+        next_change, next_bit, next_direction = following[0]
+        pa_low, pa_high = delay[(f"pa{bit}", direction)]
+        pb_low, _ = delay[(f"pb{bit}", direction)]
         margins["tp"].append((change - pa_high) - (wrap - phase_low))
         margins["pa_f4"].append((fall - phase_high) - (change - pa_low))
         margins["pb_f0"].append((wrap - phase_high) - (change - pb_low))
-        margins["pb_f3"].append((next_change - delay[f"pb{next_bit}"][1]) - (fall - phase_low))
+        margins["pb_f3"].append((next_change - delay[(f"pb{next_bit}", next_direction)][1]) - (fall - phase_low))
     if len(margins["tp"]) < 8:
         raise MeasureError(f"only {len(margins['tp'])} prescaler changes with a full period around them")
     return margins
@@ -315,7 +347,8 @@ def halt_timing(waves, half, windows, kept, delay):
             changed = [when for when, _ in toggles[bit] if made[0] < when < end]
             ready = changed[0] if changed else made[0] + latch_delay
             settled.append(ready)
-            resolution.append(ready - stop - delay[f"pb{bit}"][0])
+            earliest = min(delay[(f"pb{bit}", direction)][0] for direction in DIRECTIONS)
+            resolution.append(ready - stop - earliest)
         halt_margin.append(halt - max(settled))
     halt_delay = [halt - stop for stop, _, halt in windows]
     return {"halt_margin": min(halt_margin), "halt_delay": max(halt_delay), "resolution": max(resolution)}
@@ -392,10 +425,13 @@ def measure(folder):
         "invalid_phase_codes": invalid,
         "stop_events": len(windows),
         "unresolved_samples": unresolved,
-        "d_lsb": ((middle["pb0"] - middle["pa0"]) + (middle["pb1"] - middle["pa1"])) / 2 / step,
+        "d_lsb": sum(middle[(f"pb{bit}", direction)] - middle[(f"pa{bit}", direction)]
+                     for bit in range(2) for direction in DIRECTIONS) / 4 / step,
         "resolution_lsb": halt["resolution"] / step,
-        "delay_uncertainty_lsb": max(delay[name][1] - delay[name][0]
-                                     for name in ("f0", "pa0", "pa1", "pb0", "pb1")) / step,
+        "delay_uncertainty_lsb": max(high - low for name, (low, high) in delay.items()
+                                     if name == "f0" or isinstance(name, tuple)) / step,
+        "direction_skew_lsb": max(abs(middle[(name, 1)] - middle[(name, -1)])
+                                  for name in ("pa0", "pa1", "pb0", "pb1")) / step,
         "sample_latency_lsb": middle["f0"] / step,
         "start_latency_lsb": ring["start_latency"] / step,
         "latency_residual_lsb": (middle["f0"] - ring["start_latency"]) / step,

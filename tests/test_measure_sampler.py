@@ -42,7 +42,7 @@ def sign_at(points, when):
 def write_run(folder, tp=(190e-12, 185e-12, 195e-12, 180e-12), phase_delay=60e-12,
               pa_delay=60e-12, pb_delay=460e-12, halt_delay=lambda index: 700e-12,
               start_latency=60e-12, edges=64, supply=SUPPLY, header=None, corrupt=None,
-              hold_current=-2.5e-07):
+              hold_current=-2.5e-07, pb_fall_delay=None):
     """Write sampler_waves.txt and sampler_figures.txt for an ideal ring and ideal latches."""
     train = 2 * PERIOD + PERIOD / edges
     first = 3.5e-9 + 3e-12
@@ -68,6 +68,8 @@ def write_run(folder, tp=(190e-12, 185e-12, 195e-12, 180e-12), phase_delay=60e-1
             prescaler_changes[bit].append((when + tp[wrap % 4], SUPPLY if state[bit] else -SUPPLY))
         count += 1
     stages = [levels(stage_changes[0], 1.5)] + [levels(stage_changes[s], -1.5) for s in range(1, 4)]
+    rises = [[when for when, level in prescaler_changes[b] if level > 0] for b in range(2)]
+    falls = [[when for when, level in prescaler_changes[b] if level < 0] for b in range(2)]
     prescaler = [levels(prescaler_changes[b], -SUPPLY) for b in range(2)]
 
     # stop windows, HALT and what each latch keeps
@@ -82,7 +84,14 @@ def write_run(folder, tp=(190e-12, 185e-12, 195e-12, 180e-12), phase_delay=60e-1
         samples = {f"f{s}": sign_at(stages[s], stop + phase_delay) for s in range(4)}
         for b in range(2):
             samples[f"pa{b}"] = sign_at(prescaler[b], stop + pa_delay)
-            samples[f"pb{b}"] = sign_at(prescaler[b], stop + pb_delay)
+            if pb_fall_delay is None:
+                samples[f"pb{b}"] = sign_at(prescaler[b], stop + pb_delay)
+            else:
+                # the input reads high when its last rising change, seen pb_delay late, is more
+                # recent than its last falling change, seen pb_fall_delay late
+                last_rise = max([when for when in rises[b] if when <= stop + pb_delay], default=-1.0)
+                last_fall = max([when for when in falls[b] if when <= stop + pb_fall_delay], default=-1.0)
+                samples[f"pb{b}"] = 1 if last_rise > last_fall else 0
             decisions[b] += [(stop + pb_delay + DECISION_DELAY, 0.0), (end + 50e-12, SUPPLY)]
         for name, bit in samples.items():
             if bit != kept[name]:
@@ -166,11 +175,26 @@ def test_worst_prescaler_change_in_either_order(tmp_path):
     for index, order in enumerate(((180e-12, 195e-12, 185e-12, 190e-12), (190e-12, 185e-12, 195e-12, 180e-12))):
         folder = tmp_path / f"order{index}"
         folder.mkdir()
-        write_run(folder, tp=order, edges=32)
+        write_run(folder, tp=order, edges=64)
         figures = sampler.measure(str(folder))
         assert figures["tp_lsb"] == pytest.approx(1.44, abs=0.4)
         assert figures["tp_lsb"] <= 1.44 + 0.01
         assert figures["pa_f4_lsb"] <= 4 - 1.56 + 0.01
+
+
+def test_prescaler_latch_direction_skew_in_either_order(tmp_path):
+    print("checking PB latches that sample rising and falling changes 80 ps apart")
+    for index, (rise, fall) in enumerate(((460e-12, 540e-12), (540e-12, 460e-12))):
+        folder = tmp_path / f"skew{index}"
+        folder.mkdir()
+        write_run(folder, pb_delay=rise, pb_fall_delay=fall, halt_delay=lambda stop: 800e-12)
+        figures = sampler.measure(str(folder))
+        # the earlier direction sets D - t_p, the later one 4 + t_p - D
+        assert figures["pb_f0_lsb"] == pytest.approx((460 - 60 - 195) / 125, abs=0.3)
+        assert figures["pb_f0_lsb"] <= (460 - 60 - 180) / 125 + 0.01
+        assert figures["pb_f3_lsb"] == pytest.approx(4 + (180 + 60 - 540) / 125, abs=0.3)
+        assert figures["pb_f3_lsb"] <= 4 + (195 + 60 - 540) / 125 + 0.01
+        assert figures["direction_skew_lsb"] == pytest.approx(80 / 125, abs=0.25)
 
 
 def test_longest_halt_in_either_order(tmp_path):
