@@ -123,7 +123,7 @@ XDQL DQ VDD VSS sampler_qload
 XDB1 DQ D1 VDD VSS sampler_inv wn=0.42 wp=0.84 $ as Q1B
 XDB2 D1 D2 VDD VSS sampler_inv wn=0.5 wp=1
 XDB3 D2 D3 VDD VSS sampler_inv wn=0.5 wp=1
-XDB3L D3 D3L VDD VSS sampler_inv wn=1 wp=2 $ gate load that trims D by about 20 ps at tt
+XDB3L D3 D3L VDD VSS sampler_inv wn=1 wp=2 $ gate load that sets D
 XDB4 D3 D4 VDD VSS sampler_inv wn=0.5 wp=1
 XDB5 D4 D5 VDD VSS sampler_inv wn=0.5 wp=1.5
 XDB6 D5 CKD VDD VSS sampler_inv wn=1.5 wp=4 $ a sharp edge, so the PB latches sample as promptly after CKD as the phase latches after CK
