@@ -75,9 +75,10 @@ let win_start = 3.5e-9
 let win_second = 0
 let stop_time = 0
 
-* Both transients step at 10 ps. With 16 stops a train at tt, a 5 ps step moved margin_min_lsb
-* from 0.373 to 0.398 and step_ps from 127.3 to 127.2, short of the 0.05% convergence rule, at
-* 1.6 times the CPU time.
+* Both transients step at 10 ps, which is short of the 0.05% convergence rule. At tt a 5 ps step
+* moved step_ps from 127.3 to 127.2 and margin_min_lsb from 0.189 to 0.146 (tp_lsb from 1.173 to
+* 0.946), because a few stops fell on the other side of a latch's decision point, at 1.6 times
+* the CPU time. With 16 stops a train the same check moved margin_min_lsb from 0.373 to 0.398.
 
 * measure the idle supply currents before the first stop, then the ring period under stops
 * 2 ns apart, because every stop kicks the ring and lengthens its mean period
