@@ -77,7 +77,7 @@ let stop_time = 0
 
 * Both transients step at 10 ps, which is short of the 0.05% convergence rule. At tt a 5 ps step
 * moved step_ps from 127.3 to 127.2 and margin_min_lsb from 0.189 to 0.146 (tp_lsb from 1.173 to
-* 0.946), because a few stops fell on the other side of a latch's decision point, at 1.6 times
+* 0.946), because a few stops fell on the other side of a latch's decision point, at 1.9 times
 * the CPU time. With 16 stops a train the same check moved margin_min_lsb from 0.373 to 0.398.
 
 * measure the idle supply currents before the first stop, then the ring period under stops
