@@ -27,10 +27,18 @@ HALT_MAX = 12.0
 # Flip times closer than this to a crossing are treated as either sign, because a latch's
 # offset moves its rising and falling decision points apart by about a picosecond.
 CROSSING_GUARD_S = 2e-12
+
+# The prescaler latches compare Q with its inverted copy, so their sampling delay differs for a
+# rising and a falling Q (by about 0.6 LSB at ss). Each direction gets its own range. A first,
+# loose range with this guard only tells which change each stop was sampled near.
+ROUGH_GUARD_S = 100e-12
+DIRECTIONS = (1, -1)
 POOL_GUARD_S = 3e-12
 
 # latch outputs allowed to be unresolved at the end of their windows in one run
 MAX_UNRESOLVED = 2
+
+LATCH_OUTPUTS = ["v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)"]
 
 
 def read_waves(path):
@@ -94,7 +102,7 @@ def ring_steps(waves, start):
     return steps
 
 
-def sampling_window(edge_times, bits, signal_crossings, initial, low, high):
+def sampling_window(edge_times, bits, signal_crossings, initial, low, high, guard=CROSSING_GUARD_S):
     """Range of sampling delays (after each edge) consistent with every sampled bit.
 
     The input's sign at edge + delay must equal the bit the latch kept; initial is its sign
@@ -112,8 +120,7 @@ def sampling_window(edge_times, bits, signal_crossings, initial, low, high):
         edges_of_segments = [low] + marks + [high]
         for index in range(len(edges_of_segments) - 1):
             if sign == bit:
-                segments.append((edges_of_segments[index] - CROSSING_GUARD_S,
-                                 edges_of_segments[index + 1] + CROSSING_GUARD_S))
+                segments.append((edges_of_segments[index] - guard, edges_of_segments[index + 1] + guard))
             sign = 1 - sign
         allowed = intersect(allowed, segments)
         if not allowed:
@@ -167,21 +174,22 @@ def logic_bit(value, supply):
     return None
 
 
-def measure(folder):
-    """Every figure of one run, in the order printed."""
+def read_run(folder):
+    """The bench's figures and waveforms, with the supply checked."""
     figures = read_figures(os.path.join(folder, "sampler_figures.txt"))
-    for name in ("vdd_v", "sampler_current_a", "prescaler_current_a"):
+    for name in ("vdd_v", "sampler_current_a", "prescaler_current_a", "sampler_hold_current_a"):
         if name not in figures:
             raise MeasureError(f"sampler_figures.txt has no {name}")
     supply = figures["vdd_v"]
     if not 1.0 < supply < 2.5:
         raise MeasureError(f"supply of {supply} V is out of range")
     waves = read_waves(os.path.join(folder, "sampler_waves.txt"))
-    time = waves["time"]
-    half = supply / 2
+    return figures, supply, waves
 
-    # start, ring steps and step size
-    enable = [when for when, direction in crossings(time, waves["v(en)"], half) if direction > 0]
+
+def ring_timing(waves, half):
+    """Ring steps after EN, the stage-0 wraps and falls, the mean step and the start latency."""
+    enable = [when for when, direction in crossings(waves["time"], waves["v(en)"], half) if direction > 0]
     if not enable:
         raise MeasureError("EN never rises")
     enable_time = enable[0]
@@ -192,16 +200,20 @@ def measure(folder):
         raise MeasureError("fewer than four ring periods")
     step = (wraps[-1] - wraps[1]) / (8 * (len(wraps) - 2))
     start_latency = wraps[0] - enable_time - 8 * step
+    return {"steps": steps, "wraps": wraps, "falls": falls, "step": step, "start_latency": start_latency}
 
-    # stop events and what each latch kept
+
+def stop_windows(waves, half, supply, settled):
+    """Each stop event after the ring settled, as (stop, WIN rising, HALT rising), and the bit
+    that every latch output kept at the end of its window."""
+    time = waves["time"]
     win = crossings(time, waves["v(win)"], half)
-    stops = [when for when, direction in win if direction < 0 and when > wraps[1]]
+    stops = [when for when, direction in win if direction < 0 and when > settled]
     rises = [when for when, direction in win if direction > 0]
     halts = [when for when, direction in crossings(time, waves["v(halt)"], half) if direction > 0]
     if len(stops) < 8:
         raise MeasureError(f"only {len(stops)} stop events after the ring settled")
-    outputs = ["v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)", "v(pb1)"]
-    kept = {name: [] for name in outputs}
+    kept = {name: [] for name in LATCH_OUTPUTS}
     windows = []
     for stop in stops:
         ends = [when for when in rises if when > stop]
@@ -212,7 +224,7 @@ def measure(folder):
         if not halt:
             raise MeasureError(f"no HALT before WIN rises again after {stop * 1e9:.3f} ns")
         windows.append((stop, end, halt[0]))
-        for name in outputs:
+        for name in LATCH_OUTPUTS:
             kept[name].append(logic_bit(value_at(time, waves[name], end - 20e-12), supply))
 
     # A stop that lands within a few picoseconds of a latch's decision point can leave it
@@ -221,9 +233,35 @@ def measure(folder):
     unresolved = sum(bits.count(None) for bits in kept.values())
     if unresolved > MAX_UNRESOLVED:
         raise MeasureError(f"{unresolved} latch outputs unresolved at the end of their windows")
+    return windows, kept, unresolved
 
-    # sampling delay of each latch, from the bits it kept
-    period = 8 * step
+
+def direction_windows(edge_times, bits, signal_crossings, initial, low, high):
+    """Sampling-delay range of a prescaler latch for a rising and for a falling input change.
+
+    Each stop is assigned to the direction of the input change nearest to its rough sampling
+    instant, and each direction's stops give that direction's range.
+    """
+    rough_low, rough_high = sampling_window(edge_times, bits, signal_crossings, initial, low, high,
+                                            guard=ROUGH_GUARD_S)
+    rough = (rough_low + rough_high) / 2
+    chosen = {direction: ([], []) for direction in DIRECTIONS}
+    for edge, bit in zip(edge_times, bits):
+        nearest = min(signal_crossings, key=lambda crossing: abs(crossing[0] - edge - rough))
+        chosen[nearest[1]][0].append(edge)
+        chosen[nearest[1]][1].append(bit)
+    windows = {}
+    for direction, (edges, direction_bits) in chosen.items():
+        if len(edges) < 2:
+            raise MeasureError(f"only {len(edges)} stops near {'rising' if direction > 0 else 'falling'} changes")
+        windows[direction] = sampling_window(edges, direction_bits, signal_crossings, initial, low, high)
+    return windows
+
+
+def sampling_delays(waves, stops, kept, period):
+    """Range of the sampling delay of every latch, pooled across latches of one clock. A
+    prescaler latch has one range per direction of its input change, keyed (name, direction)."""
+    time = waves["time"]
     stage_crossings = [crossings(time, waves[f"s{stage}"], 0.0) for stage in range(4)]
     prescaler_crossings = [crossings(time, waves[name], 0.0) for name in ("q1d", "q2d")]
     delay = {}
@@ -232,44 +270,58 @@ def measure(folder):
                                              initial_sign(waves[f"s{stage}"]), -0.1 * period, 0.9 * period)
     for bit in range(2):
         initial = initial_sign(waves[f"q{bit + 1}d"])
-        delay[f"pa{bit}"] = sampling_window(stops, kept[f"v(pa{bit})"], prescaler_crossings[bit],
-                                            initial, -0.1 * period, 0.9 * period)
-        delay[f"pb{bit}"] = sampling_window(stops, kept[f"v(pb{bit})"], prescaler_crossings[bit],
-                                            initial, -0.1 * period, 1.9 * period)
+        for name, high in (("pa", 0.9), ("pb", 1.9)):
+            windows = direction_windows(stops, kept[f"v({name}{bit})"], prescaler_crossings[bit],
+                                        initial, -0.1 * period, high * period)
+            for direction, window in windows.items():
+                delay[(f"{name}{bit}", direction)] = window
     delay["f0"] = pool(delay["f0"], [delay[f"f{stage}"] for stage in range(1, 4)])
     for name in ("pa", "pb"):
-        first, second = delay[f"{name}0"], delay[f"{name}1"]
-        delay[f"{name}0"], delay[f"{name}1"] = pool(first, [second]), pool(second, [first])
+        for direction in DIRECTIONS:
+            first, second = delay[(f"{name}0", direction)], delay[(f"{name}1", direction)]
+            delay[(f"{name}0", direction)] = pool(first, [second])
+            delay[(f"{name}1", direction)] = pool(second, [first])
+    return delay, prescaler_crossings
 
-    # margins around every prescaler change, in WIN time, worst end of each delay range
+
+def prescaler_margins(delay, prescaler_crossings, wraps, falls, period):
+    """The four margins around every prescaler change, in WIN time, at the worst end of each
+    delay range for the direction of that change."""
     phase_low, phase_high = delay["f0"]
-    changes = sorted((when, bit) for bit in range(2) for when, _ in prescaler_crossings[bit])
+    changes = sorted((when, bit, direction) for bit in range(2)
+                     for when, direction in prescaler_crossings[bit])
     margins = {"tp": [], "pa_f4": [], "pb_f0": [], "pb_f3": []}
     for index in range(len(wraps) - 1):
         wrap, next_wrap = wraps[index], wraps[index + 1]
         fall = [when for when in falls if wrap < when < next_wrap]
-        this = [(when, bit) for when, bit in changes if wrap < when < wrap + period / 2]
-        following = [(when, bit) for when, bit in changes if next_wrap < when < next_wrap + period / 2]
+        this = [change for change in changes if wrap < change[0] < wrap + period / 2]
+        following = [change for change in changes if next_wrap < change[0] < next_wrap + period / 2]
         if not fall or not this or not following:
             continue
         fall = fall[0]
-        change, bit = this[0]
-        next_change, next_bit = following[0]
-        pa_low, pa_high = delay[f"pa{bit}"]
-        pb_low, pb_high = delay[f"pb{bit}"]
+        change, bit, direction = this[0]
+        next_change, next_bit, next_direction = following[0]
+        pa_low, pa_high = delay[(f"pa{bit}", direction)]
+        pb_low, _ = delay[(f"pb{bit}", direction)]
         margins["tp"].append((change - pa_high) - (wrap - phase_low))
         margins["pa_f4"].append((fall - phase_high) - (change - pa_low))
         margins["pb_f0"].append((wrap - phase_high) - (change - pb_low))
-        margins["pb_f3"].append((next_change - delay[f"pb{next_bit}"][1]) - (fall - phase_low))
+        margins["pb_f3"].append((next_change - delay[(f"pb{next_bit}", next_direction)][1]) - (fall - phase_low))
     if len(margins["tp"]) < 8:
         raise MeasureError(f"only {len(margins['tp'])} prescaler changes with a full period around them")
+    return margins
 
-    # PB settling against HALT
+
+def halt_timing(waves, half, windows, kept, delay):
+    """HALT against the settled PB outputs, the halt delay, and the PB latch resolution, over
+    the stops where the decode uses PB (s0 = 1); elsewhere PB may resolve slowly."""
+    time = waves["time"]
     decision = [[when for when, direction in crossings(time, waves[f"pb{bit}d"], half) if direction < 0]
                 for bit in range(2)]
     toggles = [crossings(time, waves[f"v(pb{bit})"], half) for bit in range(2)]
-    # PB counts only where the decode uses it (s0 = 1); elsewhere it may resolve slowly
     used = [index for index in range(len(windows)) if kept["v(f0)"][index] == 1]
+
+    # slowest decision-to-output delay of a PB latch that changed
     latch_delay = []
     for bit in range(2):
         for index in used:
@@ -281,8 +333,9 @@ def measure(folder):
     if not latch_delay:
         raise MeasureError("the PB outputs never changed where they are used")
     latch_delay = max(latch_delay)
+
+    # settling of both PB outputs after each stop, changed or not
     halt_margin = []
-    halt_delay = [halt - stop for stop, _, halt in windows]
     resolution = []
     for index in used:
         stop, end, halt = windows[index]
@@ -294,10 +347,16 @@ def measure(folder):
             changed = [when for when, _ in toggles[bit] if made[0] < when < end]
             ready = changed[0] if changed else made[0] + latch_delay
             settled.append(ready)
-            resolution.append(ready - stop - delay[f"pb{bit}"][0])
+            earliest = min(delay[(f"pb{bit}", direction)][0] for direction in DIRECTIONS)
+            resolution.append(ready - stop - earliest)
         halt_margin.append(halt - max(settled))
+    halt_delay = [halt - stop for stop, _, halt in windows]
+    return {"halt_margin": min(halt_margin), "halt_delay": max(halt_delay), "resolution": max(resolution)}
 
-    # decoded code against ring steps referred to the EN port
+
+def code_errors(windows, kept, steps, start_latency):
+    """Largest decoded code error, modulo 32, against the ring steps referred to the EN port,
+    and the count of invalid phase patterns."""
     step_times = [when for when, _, _ in steps]
     code_error = 0
     invalid = 0
@@ -313,24 +372,46 @@ def measure(folder):
         state = (kept[f"v({sampled}0)"][index], kept[f"v({sampled}1)"][index])
         if None in state:
             continue
-        prescaler = PRESCALER_STATE[state]
-        decoded = prescaler * 8 + PHASE_STATE[phase]
+        decoded = PRESCALER_STATE[state] * 8 + PHASE_STATE[phase]
         counted = sum(1 for when in step_times if when < stop + start_latency)
         error = (decoded - counted) % 32
         code_error = max(code_error, min(error, 32 - error))
+    return code_error, invalid
 
-    # figures in LSB of the measured step
-    lsb = {name: min(values) / step for name, values in margins.items()}
-    lsb["halt_margin"] = min(halt_margin) / step
-    lsb["halt_delay"] = max(halt_delay) / step
-    slack = min(lsb["tp"] - TP_MIN, lsb["pa_f4"] - WINDOW_MIN, lsb["pb_f0"] - WINDOW_MIN,
-                lsb["pb_f3"] - WINDOW_MIN, lsb["halt_margin"] - WINDOW_MIN, HALT_MAX - lsb["halt_delay"])
-    middle = {name: (low + high) / 2 for name, (low, high) in delay.items()}
-    phase_middles = [middle[f"f{stage}"] for stage in range(4)]
+
+def supply_power(figures, supply):
+    """Sampler and prescaler power in mW from their supply currents."""
     sampler_power = -figures["sampler_current_a"] * supply * 1e3
     prescaler_power = -figures["prescaler_current_a"] * supply * 1e3
     if sampler_power <= 0 or prescaler_power <= 0:
         raise MeasureError("a supply current has the wrong sign")
+    return sampler_power, prescaler_power
+
+
+def measure(folder):
+    """Every figure of one run, in the order printed."""
+    figures, supply, waves = read_run(folder)
+    half = supply / 2
+    ring = ring_timing(waves, half)
+    step = ring["step"]
+    period = 8 * step
+
+    windows, kept, unresolved = stop_windows(waves, half, supply, ring["wraps"][1])
+    stops = [stop for stop, _, _ in windows]
+    delay, prescaler_crossings = sampling_delays(waves, stops, kept, period)
+    margins = prescaler_margins(delay, prescaler_crossings, ring["wraps"], ring["falls"], period)
+    halt = halt_timing(waves, half, windows, kept, delay)
+    code_error, invalid = code_errors(windows, kept, ring["steps"], ring["start_latency"])
+    sampler_power, prescaler_power = supply_power(figures, supply)
+
+    # figures in LSB of the measured step
+    lsb = {name: min(values) / step for name, values in margins.items()}
+    lsb["halt_margin"] = halt["halt_margin"] / step
+    lsb["halt_delay"] = halt["halt_delay"] / step
+    slack = min(lsb["tp"] - TP_MIN, lsb["pa_f4"] - WINDOW_MIN, lsb["pb_f0"] - WINDOW_MIN,
+                lsb["pb_f3"] - WINDOW_MIN, lsb["halt_margin"] - WINDOW_MIN, HALT_MAX - lsb["halt_delay"])
+    middle = {name: (low + high) / 2 for name, (low, high) in delay.items()}
+    phase_middles = [middle[f"f{stage}"] for stage in range(4)]
 
     return {
         "margin_min_lsb": slack,
@@ -344,17 +425,21 @@ def measure(folder):
         "invalid_phase_codes": invalid,
         "stop_events": len(windows),
         "unresolved_samples": unresolved,
-        "d_lsb": ((middle["pb0"] - middle["pa0"]) + (middle["pb1"] - middle["pa1"])) / 2 / step,
-        "resolution_lsb": max(resolution) / step,
-        "delay_uncertainty_lsb": max(delay[name][1] - delay[name][0]
-                                     for name in ("f0", "pa0", "pa1", "pb0", "pb1")) / step,
+        "d_lsb": sum(middle[(f"pb{bit}", direction)] - middle[(f"pa{bit}", direction)]
+                     for bit in range(2) for direction in DIRECTIONS) / 4 / step,
+        "resolution_lsb": halt["resolution"] / step,
+        "delay_uncertainty_lsb": max(high - low for name, (low, high) in delay.items()
+                                     if name == "f0" or isinstance(name, tuple)) / step,
+        "direction_skew_lsb": max(abs(middle[(name, 1)] - middle[(name, -1)])
+                                  for name in ("pa0", "pa1", "pb0", "pb1")) / step,
         "sample_latency_lsb": middle["f0"] / step,
-        "start_latency_lsb": start_latency / step,
-        "latency_residual_lsb": (middle["f0"] - start_latency) / step,
+        "start_latency_lsb": ring["start_latency"] / step,
+        "latency_residual_lsb": (middle["f0"] - ring["start_latency"]) / step,
         "clock_skew_lsb": (max(phase_middles) - min(phase_middles)) / step,
         "step_ps": step * 1e12,
         "sampler_power_mw": sampler_power,
         "prescaler_power_mw": prescaler_power,
+        "sampler_hold_current_ua": -figures["sampler_hold_current_a"] * 1e6,
     }
 
 
