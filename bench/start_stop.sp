@@ -4,12 +4,13 @@ didring start and stop latency bench
 .include $ROOT/bench/logic_io.inc
 .include $ROOT/bench/vc_search.inc
 
-* Conversions 4 ns apart from 3 ns. The first six step DET-to-WIN across one LSB from 2 LSB,
+* Conversions 7 ns apart from 3 ns, so that the ring is back in its held state before the
+* next one. The first six step DET-to-WIN across one LSB from 2 LSB,
 * so that the ring crossings fall at six phases of the latches' decision. The seventh has DET
 * 200 ps before WIN falls and an echo DET 50 ps after it. Every DET comes 150 ps after WIN rises.
 .param lsb = 125p
 .param t_edge = 50p
-.param t_cycle = 4n
+.param t_cycle = 7n
 .param t_arm = 1n
 .param t_readout = 1.8n
 .param t_clear = 1n
@@ -128,7 +129,7 @@ set num_threads=1
 * latency by 0.5 ps (0.12 %), well inside the 0.1 LSB to which the decision instant is bracketed.
 save v(det) v(win) v(en) v(ck) v(halt) v(vdd) i(vddt) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 save v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1)
-tran 5p 31n
+tran 5p 52n
 
 * idle current of start_stop, armed, with WIN low and the flip-flops clear
 meas tran supply_v find v(vdd) at=2n
