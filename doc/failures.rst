@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that
-is now in the tree.
+Each entry is a failure met while the circuit was built, with its cause and the fix that is now in
+the tree.
 
 Vc buffer
 ---------
@@ -78,6 +78,29 @@ Ring core
    * - Codes near boundaries swapped by about 6 ps in the DNL bench.
      - Latch kickback slows the ring by about 1.2% under repeated sampling.
      - A code density weighted by each sample's phase cell.
+   * - The drawn ring could not reach 1 GHz at ss, and the searched Vc at tt fell to 0.25 V, below
+       the 0.30 V end of the window.
+     - The drawn wiring puts 17 fF to 18 fF on each ring net, against the 4 fF that the cells
+       were sized for.
+     - Vc loads widened from 1.75 um to 3.5 um, chosen from step runs at ss with 20 fF on each ring
+       net (2.6 um gave 0.226 V, every device 1.5 times wider gave 0.190 V, 3.5 um gave 0.368 V).
+   * - After the resize the first period was 4.05 % long at ss on the extracted core.
+     - The EN drivers took about 62 ps at ss before stage 1's response from the held state.
+     - XE2 and XE3 widened to 56 um and 48 um, and XE1 and XE4 narrowed to 1 um to keep the EN
+       pin's load down.
+   * - The first drawn channel gave 38 fF to 40 fF on each ring net.
+     - Each tap ran the full height of the row beside other ring tracks 0.18 um away.
+     - The channel runs over the middle of the row with a VSS shield beside every ring track.
+   * - Layout checks failed on ring nets shorted to VDD, met1 and met3 spacing, a met2 notch, an
+       NMOS more than 15 um from a substrate tap, and one MIM top plate left open.
+     - Band heights computed without the tracks, pads too close on thin straps, a strap that no
+       longer reached VC after the driver grew.
+     - Heights computed with the tracks, pad fill between close pads, a second substrate tap rail,
+       and a met4 strap spanning both MIM rows.
+   * - In the start_stop bench at ss the ring's first steps came out of Johnson order.
+     - The conversions were 4 ns apart, and with XE1 at 1 um the hold takes about 3 ns to
+       re-engage at ss.
+     - The bench's conversions are 7 ns apart. In use the WIN low time is at least 34 ns.
 
 Sampler and prescaler
 ---------------------
@@ -113,13 +136,57 @@ Sampler and prescaler
    * - The smallest sampling margin is -0.015 LSB at ff, where D - t_p reads 0.485 LSB.
      - D is plain gate delay, while the ring converter's part of t_p stays nearly constant in LSB,
        and the bench reports the lower end of a bracket about 0.5 LSB wide.
-     - Not fixed. Narrowing the last D inverter from 0.7 um to 0.55 um did not move the ff figure
-       (0.484 LSB), so the change was taken back and the row is listed as open.
+     - Narrowing the last D inverter from 0.7 um to 0.55 um did not move the ff figure (0.484
+       LSB). The later rebuild of the D path, below, fixed it.
    * - The vernier of the sampler bench did not cover the period, and PA1 and PB1 were never
        bounded.
      - Stops kick the ring and lengthen its period, and the second train kept the same prescaler
        bit.
      - The period is measured under stops, and the second train is offset by half a step.
+   * - sampler_margin was -0.215 LSB at ss (4 + t_p - D at 0.285 LSB) and -0.015 LSB at ff.
+     - CKD came from a small inverter that also clocked the halt copy, and its slow edge at ss put
+       the PB latches' sampling about 0.7 LSB after the clock crossing.
+     - A 1.5/4 CKD driver, and the D path built from copies of the t_p path (the ring's converter,
+       the TSPC flip-flop with its twin as load, the output buffer), each loaded as the original.
+   * - A converter copy fed by RC-shaped ring-like edges slowed 2.2 times from ff to ss, against
+       1.6 times for the ring's converter.
+     - The resistors and MIM capacitors follow the corner, while Vc holds the ring's slopes.
+     - Square edges into the copy. No copy without VC follows the constant-time share of t_p.
+   * - A held stop drew 80 uA.
+     - The logic-pin dummy on the buffer copy had its ports swapped and fought the node.
+     - Port order corrected.
+   * - The sampler measurement failed at ss with no sampling delay that agreed with every stop.
+     - The PA and PB latches compare Q with the slower Q1B, so their sampling delay differs by 0.4
+       LSB to 0.6 LSB between rising and falling changes.
+     - A separate range for each direction.
+
+Start and stop
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - EN and CK came out as short pulses instead of holding.
+     - The power-on clear used an NMOS diode, and body effect left its detect node at 0.65 V, so
+       the clear never let go.
+     - A PMOS diode.
+   * - CK was 35 ps late.
+     - The CK driver's first stage drove three times the load of the EN path's.
+     - That stage scaled by three, and Q padded to the same load.
+   * - With no start delay the latency residue was -0.92, -0.97 and -0.90 LSB at tt, ss and ff.
+     - The two paths differed by only 14 ps, so the one LSB of start delay was missing.
+     - A start delay.
+   * - A start delay copied from the phase latch's StrongARM half gave +0.07, +0.52 and -0.27 LSB.
+     - Gate delays scale with the corner while the LSB is held by Vc.
+     - A copy of a ring stage on VC as the start delay.
+   * - The power-on clear let go at 1.59 V at tt and 1.55 V at ss, and a low-Vt diode never
+       asserted it.
+     - The diode's threshold sat too close to the supply.
+     - A short-L standard PMOS diode and a smaller capacitor.
 
 Control logic
 -------------
@@ -144,6 +211,13 @@ Control logic
      - HALT was high from time zero, so the clear of the EN flip-flop never saw a rising edge in
        simulation.
      - The decode test raises HALT after time zero, as the sampler does at power-up.
+   * - A window opening 25 ns after the previous one closed was lost with no flag.
+     - ARM rose with the readout while CLR was still clearing the hit flag, the taken flag and the
+       counters.
+     - ARM rises one CLK cycle after the clear, so such a window is ignored and sets SHORT_GAP.
+   * - After RST_N was released in an open window, the logic armed at once.
+     - WIN's synchroniser reset to low, so the first look at WIN was stale.
+     - The synchroniser resets high, and arming waits until WIN is seen low.
 
 Testbenches
 -----------
@@ -167,6 +241,20 @@ Testbenches
    * - ``make convert`` stopped with an error although both conversion rows were met.
      - ``signoff sim`` exits non-zero when any row of the bench misses, the open latency row included.
      - The target is judged by the two conversion rows that signoff prints.
+   * - Every whole-circuit conversion stopped with a time step too small at the first breakpoint
+       after a logic output changed, at tt too, once the maximum step was 5 ps.
+     - The logic's output bridges ramped over 50 ps. Runs without the co-simulation, or with a
+       different breakpoint source, showed that the failure follows the bridges' ramps; minbreak,
+       Gear integration and rshunt did not help.
+     - The bridges switch in 1 ps and the logic drivers, on transistors, make the edges.
+   * - The first convert window gave no result.
+     - It opened before the logic had armed after RST_N.
+     - The first window opens at 50 ns.
+   * - The Vc search spent half of each run in a powered-down copy of the ring.
+     - The copy must sit in the same run as the bench.
+     - The supply-step bench searches on its own ring, with Vc held through 1 ohm during the
+       search and 1 Tohm after it (205 s instead of 532 s, with the same code error). The other
+       benches still carry the copy.
 
 Build
 -----
