@@ -109,8 +109,13 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - serious
      - sampler_margin was -0.015 LSB at ff, because the D path's converter copy no longer matched
        the ring's converter.
-     - D is built from exact copies of the cells in the t_p path, loaded alike.
-     - sampler_margin and sampler_margin_mismatch at every corner.
+     - D is built from copies of the cells in the t_p path (the ring's converter, the TSPC
+       flip-flop with its twin as load, the output buffer), each loaded as the original, and CKD
+       has a sharp driver. Most of the gain came from the driver: no copy without VC follows the
+       part of t_p that Vc holds constant, so D - t_p still moves from 1.2 LSB (ff) to 2.7 LSB
+       (ss).
+     - sampler_margin and sampler_margin_mismatch at every corner, and the sampler part of the
+       mismatch sweep.
    * - S5
      - serious
      - Whole-circuit conversions of about 100 ns and 128 ns at ss stopped with a time step too
