@@ -1,0 +1,52 @@
+Time-step convergence
+=====================
+
+Every bench whose figure is a time is run at a maximum step at which halving the step should move
+the figure by less than 0.05 %. In the first circuit a 20 ps step made the ring 0.35 % slower
+than a 5 ps step, which put 3 LSB of false gain error on a 125 ns conversion. The table lists the
+halving runs made so far, one line for each kind of bench. ``sh scripts/halve_step BENCH CORNER``
+repeats such a run: it copies the deck and its includes with every transient step and maximum
+step halved, and runs both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 30 22 18
+
+   * - Bench kind
+     - Step
+     - Figure, as run and with the step halved
+     - Run
+     - Result
+   * - ring period (step)
+     - 5 ps
+     - mean step 124.96 ps and 124.94 ps at tt (0.016 %); 125.44 ps at 20 ps, 125.40 ps at 20 ps
+       with trtol=1, 125.06 ps at 10 ps with trtol=1
+     - copies of the step deck with the step changed, schematic core with wire estimates
+     - met
+   * - first period (gate_on of gro_core)
+     - 5 ps
+     - first-period error 1.501 % and 1.486 % at ss, 1.284 % and 1.280 % at ff; the period itself
+       moved by 0.02 % and 0.006 %
+     - extracted core, copy of the deck with a 2.5 ps step
+     - met
+   * - latency residue (start_stop)
+     - 5 ps
+     - residue 0.0648 LSB and 0.0645 LSB at tt; each latency moved by 0.5 ps (0.12 %)
+     - schematic core with wire estimates, before the core was drawn
+     - the residue is met; the latencies themselves, which no row reads, are not
+   * - sampling margins (sampler)
+     - 10 ps
+     - smallest margin 0.189 LSB and 0.146 LSB at tt; t_p 1.173 LSB and 0.946 LSB
+     - the final D path on the extracted core
+     - not met: a margin moves by one vernier step when a stop crosses a decision point, so a
+       smaller step alone cannot reach 0.05 %; listed in signoff/pending
+   * - whole-circuit conversion (convert, convert_long, sequence)
+     - 5 ps (sequence 10 ps)
+     - not run yet; the codes are integers and the ring period inside them is the step bench's
+     - none
+     - listed in signoff/pending
+   * - supply step, fine DNL
+     - 5 ps
+     - not run yet
+     - none
+     - listed in signoff/pending
