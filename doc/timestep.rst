@@ -37,7 +37,7 @@ step halved, and runs both.
    * - sampling margins (sampler)
      - 10 ps
      - smallest margin 0.189 LSB and 0.146 LSB at tt; t_p 1.173 LSB and 0.946 LSB
-     - the final D path on the extracted core
+     - the final D path, schematic core with wire estimates, before the core was drawn
      - not met: a margin moves by one vernier step when a stop crosses a decision point, so a
        smaller step alone cannot reach 0.05 %; listed in signoff/pending
    * - whole-circuit conversion (convert, convert_long, sequence)
