@@ -129,7 +129,9 @@ set num_threads=1
 * latency by 0.5 ps (0.12 %), well inside the 0.1 LSB to which the decision instant is bracketed.
 save v(det) v(win) v(en) v(ck) v(halt) v(vdd) i(vddt) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 save v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1)
-tran 5p 52n
+* The maximum step is 4.87 ps, not 5 ps: with 5 ps steps landing on the 50 ps grid of the source
+* corners, the ss run stopped with a time step too small at a WIN corner.
+tran 5p 52n 0 4.87p
 
 * idle current of start_stop, armed, with WIN low and the flip-flops clear
 meas tran supply_v find v(vdd) at=2n
