@@ -255,6 +255,12 @@ Testbenches
      - The supply-step bench searches on its own ring, with Vc held through 1 ohm during the
        search and 1 Tohm after it (205 s instead of 532 s, with the same code error). The other
        benches still carry the copy.
+   * - The start_stop bench at ss stopped with a time step too small at a WIN corner at 31 ns, with
+       no co-simulation in the run.
+     - The 5 ps maximum step divides the 50 ps grid of the source corners, so the run's own steps
+       can land a hair short of a corner, which is then dropped; more Newton iterations did not
+       help.
+     - A maximum step of 4.87 ps in that bench.
 
 Build
 -----
