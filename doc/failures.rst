@@ -257,9 +257,9 @@ Testbenches
        benches still carry the copy.
    * - The start_stop bench at ss stopped with a time step too small at a WIN corner at 31 ns, with
        no co-simulation in the run.
-     - The 5 ps maximum step divides the 50 ps grid of the source corners, so the run's own steps
-       can land a hair short of a corner, which is then dropped; more Newton iterations did not
-       help.
+     - Not fully explained. The 5 ps maximum step divides the 50 ps grid of the source corners;
+       the failure moved when the step changed (a convert run with 4 ps failed at 14 ns instead
+       of 30 ns), more Newton iterations did not help, and it did not occur at 4.87 ps.
      - A maximum step of 4.87 ps in that bench.
 
 Build
