@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from measure.common import MeasureError, emit, read_figures, run, value_at
+from measure.common import MeasureError, crossings, emit, read_figures, read_table, run, value_at
 
 WAVE_COLUMNS = [
     "time", "s0", "s1", "s2", "s3", "q1d", "q2d", "v(win)", "v(en)", "v(halt)",
@@ -43,45 +43,7 @@ LATCH_OUTPUTS = ["v(f0)", "v(f1)", "v(f2)", "v(f3)", "v(pa0)", "v(pa1)", "v(pb0)
 
 def read_waves(path):
     """Read the bench's wrdata table and check its header against WAVE_COLUMNS."""
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise MeasureError(f"missing waveform file: {error}") from error
-    with handle:
-        header = handle.readline().split()
-        if header != WAVE_COLUMNS:
-            raise MeasureError(f"{path}: unexpected columns {header}")
-        columns = [[] for _ in WAVE_COLUMNS]
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(WAVE_COLUMNS):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(WAVE_COLUMNS)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from error
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: value is not finite")
-            for column, value in zip(columns, values):
-                column.append(value)
-    if len(columns[0]) < 2:
-        raise MeasureError(f"{path}: no data")
-    return dict(zip(WAVE_COLUMNS, columns))
-
-
-def crossings(time, values, level):
-    """Linear-interpolated crossings of level, as (time, +1 rising or -1 falling)."""
-    found = []
-    for index in range(1, len(time)):
-        before = values[index - 1] - level
-        after = values[index] - level
-        if (before < 0) != (after < 0):
-            fraction = before / (before - after)
-            when = time[index - 1] + fraction * (time[index] - time[index - 1])
-            found.append((when, 1 if after >= 0 else -1))
-    return found
+    return read_table(path, WAVE_COLUMNS)
 
 
 def ring_steps(waves, start):

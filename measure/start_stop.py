@@ -3,8 +3,9 @@ import math
 import os
 import sys
 
-from measure.common import MeasureError, emit, read_figures, run, value_at
-from measure.sampler import PHASE_STATE, PRESCALER_STATE, STEP_ORDER, crossings, logic_bit
+from measure.common import MeasureError, emit, read_figures, read_table, run, value_at
+from measure.common import crossings
+from measure.sampler import PHASE_STATE, PRESCALER_STATE, STEP_ORDER, logic_bit
 
 WAVE_COLUMNS = [
     "time", "s0", "s1", "s2", "s3", "v(det)", "v(win)", "v(en)", "v(ck)", "v(halt)",
@@ -26,33 +27,8 @@ STEP_TOLERANCE = 0.05
 
 
 def read_waves(path):
-    """Read the bench's wrdata table and check its header."""
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise MeasureError(f"missing waveform file: {error}") from error
-    with handle:
-        header = handle.readline().split()
-        if header != WAVE_COLUMNS:
-            raise MeasureError(f"{path}: unexpected columns {header}")
-        columns = [[] for _ in WAVE_COLUMNS]
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(WAVE_COLUMNS):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(WAVE_COLUMNS)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from error
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: value is not finite")
-            for column, value in zip(columns, values):
-                column.append(value)
-    if len(columns[0]) < 2:
-        raise MeasureError(f"{path}: no data")
-    return dict(zip(WAVE_COLUMNS, columns))
+    """Read the bench's wrdata table and check its header against WAVE_COLUMNS."""
+    return read_table(path, WAVE_COLUMNS)
 
 
 def edges(waves, name, level, direction):
