@@ -135,9 +135,11 @@ same stage-0 sign, so the prescaler sample stays matched to it, and BAD_PHASE is
 Performance
 -----------
 
-All figures are from the schematic with estimated wire loads, at the corner's searched Vc, in the
-sign-off run named in the README (the CI run of commit 191d777). The corners are tt (1.80 V, 27 C), ss (1.62 V,
--40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+The figures below are from the sign-off run of commit 7acf303 (``signoff run
+signoff/didring.toml``), at the corner's searched Vc. gro_core is the drawn core, extracted with
+capacitance only; the buffer, start_stop, prescaler and sampler are schematics with estimated wire
+loads. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C,
+low R and C).
 
 .. list-table::
    :header-rows: 1
@@ -147,49 +149,59 @@ sign-off run named in the README (the CI run of commit 191d777). The corners are
      - ss
      - ff
    * - Vc for a 1.000 ns period (V)
-     - 0.800
-     - 0.417
-     - 1.262
+     - 0.642
+     - 0.334
+     - 0.974
    * - Tuning gain (GHz/V)
-     - -1.34
-     - -1.84
-     - -0.85
+     - -1.61
+     - -1.94
+     - -1.31
    * - Mean fine step, Vc through the buffer (ps)
-     - 124.96
      - 124.97
-     - 124.89
+     - 124.99
+     - 124.90
    * - First period error after gate-on (%)
-     - 0.02
-     - 1.49
-     - 1.10
+     - 0.20
+     - 1.50
+     - 1.31
    * - Buffer phase margin, worst of nine Vc points (deg)
-     - 65.6
+     - 65.5
      - 67.7
-     - 61.7
+     - 61.6
    * - Active power of the IP while converting (mW)
-     - 2.07
-     - 1.47
-     - 2.76
-   * - Conversion code error against ring transitions (LSB)
-     - 1
-     - 1
-     - 1
-   * - Code minus the DET-to-WIN interval (LSB)
-     - -3
-     - -3
-     - -3
+     - 3.98
+     - 3.01
+     - 5.08
+   * - Code minus the DET-to-WIN interval, windows of 9.3 ns, 2.6 ns and 0.3 ns (LSB)
+     - 0, 0, 0
+     - -1, 0, -1
+     - 0, 0, 0
+   * - Code error of a full-scale conversion per mV of a supply step (LSB/mV)
+     - 1.40
+     - 1.50
+     - 1.29
+   * - Ring period change per mV of VDD at fixed Vc (%)
+     - -0.153
+     - -0.172
+     - -0.136
+   * - Smallest sampling margin against its bound (LSB)
+     - 0.41
+     - 0.24
+     - 0.15
 
-The fine DNL is 0.135 LSB at worst over 16 mismatch samples at tt, and the buffer tracking error is
-5.46 mV at worst over 30 mismatch samples at tt. The code error of 1 LSB comes from stops that land
-within the phase latches' aperture after the sample clock edge, where a ring transition that is
-still resolving is counted.
+The code is the interval truncated to whole LSB: a 0.3 ns window reads 2 at tt. The worst code
+error against the ring's own transitions is 1 LSB at every corner, from stops that land within the
+phase latches' aperture.
+
+A supply step within a conversion is not followed by the replica loop, so it moves the code. From
+the table, 1 LSB at full scale needs the supply to stay within about 0.7 mV over the 128 ns of a
+conversion at ss, above the Vc buffer's bandwidth of about 5 MHz. The Vc decap returned to VDD
+instead of VSS made no difference to a 2 mV step (3.08 LSB either way at tt, schematic core),
+because the buffer pulls Vc back within about 10 ns, so it stays returned to VSS.
 
 The held ring draws an idle current of about 0.8 mA at tt, because the tails of three stages stay
-on to hold every node near its running level. The Vc buffer draws 144 uA at tt.
-
-The code reads 3 LSB under the DET-to-WIN interval, because DET reaches the ring through the logic
-and the EN driver while WIN reaches the latches through one inverter. This offset is not corrected
-in the IP yet, so you must remove it in the system if absolute range matters.
+on to hold every node near its running level, and start_stop's copy of a ring stage draws about
+90 uA more. The Vc buffer draws 144 uA at tt.
 
 Error budget
 ------------
