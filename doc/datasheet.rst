@@ -217,19 +217,20 @@ listed with the bench that gave them. The rest wait for the model and the noise 
      - Measured
    * - Ring and latch mismatch, as fine DNL
      - 0.05 LSB and 0.02 LSB
-     - 0.135 LSB DNL in total over 16 samples (dnl, tt); not separated yet
+     - 0.256 LSB DNL at worst over 16 samples (dnl, tt, extracted core); not separated yet
    * - Buffer offset through the tuning gain
      - 5 mV, 1.0% of the step
-     - 3 sigma offset 4.0 mV (buffer_track, 30 samples, tt), 0.54% at the tt gain
+     - 3 sigma offset 4.0 mV (buffer_track, 30 samples, tt), 0.64% at the tt gain of 1.61 GHz/V
    * - Vc droop at gate-on
      - 5 mV
-     - 0.24 mV at worst (gate_on)
+     - 0.69 mV at worst (gate_on, ff)
    * - Start-state error
      - 15 ps
-     - 14.9 ps at ss, -10.9 ps at ff (gate_on, the whole first-period error)
+     - 15.0 ps at ss, -13.1 ps at ff (gate_on, the whole first-period error, extracted core)
    * - Supply sensitivity
      - 0.5%
-     - not measured yet
+     - 0.136 %/mV (ff) to 0.172 %/mV (ss) of the period at fixed Vc; 1.29 LSB/mV to 1.50 LSB/mV
+       at full scale for a step early in a conversion (supply_step)
    * - Jitter and Vc noise at 100 ns
      - 0.15 and 0.2 LSB rms
      - not measured yet (the noise bench is not built)
