@@ -217,7 +217,7 @@ listed with the bench that gave them. The rest wait for the model and the noise 
      - Measured
    * - Ring and latch mismatch, as fine DNL
      - 0.05 LSB and 0.02 LSB
-     - 0.256 LSB DNL at worst over 16 samples (dnl, tt, extracted core); not separated yet
+     - 0.263 LSB DNL at worst over 16 samples (dnl, tt, extracted core); not separated yet
    * - Buffer offset through the tuning gain
      - 5 mV, 1.0% of the step
      - 3 sigma offset 4.0 mV (buffer_track, 30 samples, tt), 0.64% at the tt gain of 1.61 GHz/V
