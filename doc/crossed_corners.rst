@@ -61,3 +61,7 @@ on the drawn and extracted gro_core, with the other blocks as schematics.
      - 0 failures
      - every corner
      - met
+   * - sampler (sampler_margin, sampler_code)
+     - 0.141 LSB, 1 LSB
+     - ff_highrc
+     - met at all four (smallest margin 0.14 LSB to 0.49 LSB)

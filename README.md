@@ -39,50 +39,54 @@ event, so no boundary between the three fields can cause a large error.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 191d777, with an
-empty home folder, on an 8-core machine of the kind CI uses. Every circuit figure is from the
-schematic with estimated wire loads, because gro_core is not drawn yet, and every block is
-transistors. The logic runs in ngspice through d_cosim. `python3 scripts/results_table.py` prints these tables from
-a finished run.
+The figures below come from the sign-off run of commit 7acf303 (`signoff run
+signoff/didring.toml` in the working tree, on 8 cores), unless a row names another run. gro_core
+is drawn by `layout/gro_core.py` and every bench simulates its extracted netlist (capacitance
+only); vc_buffer, start_stop, prescaler and sampler are schematics with estimated wire loads. Every
+block is transistors, and the logic runs in ngspice through d_cosim. The drawn core alone,
+`signoff run signoff/gro_core.toml`, ends SIGNOFF PASS: zero DRC errors, LVS match, and the first
+period met at tt, ss and ff. `python3 scripts/results_table.py` prints the sign-off tables from a
+finished run.
 
 | row | limit | result | where |
 |---|---|---|---|
-| mean fine step | 125 ps within 3% | 124.89 ps to 124.97 ps | tt, ss, ff, Vc through the buffer |
-| fine DNL | 0.6 LSB | 0.135 LSB worst | tt, 16 mismatch samples |
-| first period after gate-on | within 3% | 1.49% worst | ss (tt 0.02%) |
-| buffer phase margin | 55 deg or more | 61.7 deg worst | ff, worst of nine Vc points |
+| mean fine step | 125 ps within 3% | 124.90 ps to 124.99 ps | tt, ss, ff, extracted core, Vc through the buffer |
+| fine DNL | 0.6 LSB | 0.263 LSB worst | tt, 16 mismatch samples, extracted core |
+| first period after gate-on | within 3% | 1.50% worst | ss (tt 0.20%, ff 1.31%), extracted core |
+| buffer phase margin | 55 deg or more | 61.6 deg worst | ff, worst of nine Vc points |
 | buffer tracking error | 8 mV | 5.46 mV worst | tt, 30 mismatch samples |
-| both buffer input pairs conducting (own row) | 0.5 uA | 2.86 uA worst | ss (tt and ff higher) |
-| bias start-up | 5 us | 0 us (in band before VDD reaches 90%) | tt, ss, ff |
-| active power | 6 mW | 2.07 mW | tt |
-| conversion, 9.3 ns and 2.6 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
-| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB (code 997) | tt |
-| sampling margins (own row) | 0 LSB slack | -0.015 LSB, open | ff (tt 0.50, ss 0.19, mismatch 0.37) |
-| decoded code across F boundaries (own row) | 1 LSB | 1 LSB | tt, ss, ff |
-| start and stop latency match (own row) | 1 LSB | -3 LSB, open | tt, ss, ff |
+| active power | 6 mW | 3.98 mW | tt |
+| conversion, 9.3 ns, 2.6 ns and 0.3 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
+| start and stop latency match (own row) | 1 LSB | 0 LSB at tt and ff, -1 LSB at ss | code minus the DET-to-WIN interval |
+| latency residue (own row) | 0.5 LSB | 0.30 LSB at tt, 0.47 LSB at ss | start_stop bench, separate runs with the bench as committed |
+| sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.41, ss 0.24, two mismatch samples 0.34 and 0.33) |
+| supply step (own row) | 2.5 LSB/mV | 1.50 LSB/mV worst | ss, full-scale code error per mV of a VDD step |
 | INL on the model, model agreement | 1.5 LSB, 2% | not built | |
 | logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
 
-The run's verdict is SIGNOFF OPEN: every row that fails is in `signoff/pending`, with its reason.
-The one planted fault (a Miller capacitor a tenth of its size in vc_buffer) is caught by the phase
-margin row.
+The convert windows read the truncated interval: codes 74, 20 and 2 for 9.3 ns, 2.6 ns and 0.3 ns
+at tt, against ring-step counts of 73, 20 and 1.
 
-| bench | runs | CPU s per run, largest | CPU s, all runs |
-|---|---|---|---|
-| bias_start | 3 | 4 | 12 |
-| buffer_loop | 3 | 8 | 22 |
-| buffer_track | 33 | 3 | 74 |
-| convert | 3 | 248 | 713 |
-| convert_long | 1 | 375 | 375 |
-| dnl | 16 | 200 | 3092 |
-| gate_on | 3 | 146 | 428 |
-| sampler | 5 | 364 | 1743 |
-| step | 3 | 213 | 610 |
+Everything that is not met or not built is listed in `signoff/pending` with its reason, and
+`make test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its
+size in vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
+power_on_clear) and, in the drawn core, a via left out of the decap's return (caught by LVS).
 
-The benches took 118 CPU-minutes in all, and the whole of `.ci/run` took 18 minutes of wall time
-on 8 cores. A bench that searches its Vc through a copy of the ring also simulates that copy,
-powered down, for the whole run. In a design run of the sampler bench at tt, a copy with gate
-loads only cut the run from 351 s to 214 s, but it found a different Vc, so it is not used.
+| bench | runs | CPU s per run, largest |
+|---|---|---|
+| bias_start | 3 | 11 |
+| buffer_loop | 3 + 4 samples | 18 |
+| buffer_track | 3 + 30 samples | 7 |
+| convert | 3 | 1369 |
+| dnl | 16 samples | 233 |
+| gate_on | 3 | 155 |
+| power_on | 3 | 15 |
+| sampler | 3 + 2 samples | 704 |
+| step | 3 | 220 |
+| supply_step | 3 | 475 |
+
+The CPU times were read in a run that shared the machine with other simulations, so they are
+upper bounds.
 
 ## Set-up and use
 
