@@ -67,8 +67,12 @@ finished run.
 The convert windows read the truncated interval: codes 74, 20 and 2 for 9.3 ns, 2.6 ns and 0.3 ns
 at tt, against ring-step counts of 73, 20 and 1.
 
-Everything that is not met or not built is listed in `signoff/pending` with its reason, and
-`make test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its
+That sign-off run ended SIGNOFF FAIL on three rows, each fixed in the tree since: the full-scale
+conversion ran past the bench's 30-minute limit on the loaded machine (the limit is now 120
+minutes), and the start_stop bench stopped with a time step too small at ss, and so gave no
+latency residue (its maximum step is now 4.87 ps; the residue figures above come from runs of the
+bench as committed). Everything that is not met or not built is listed in `signoff/pending` with
+its reason, and `make test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its
 size in vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
 power_on_clear) and, in the drawn core, a via left out of the decap's return (caught by LVS).
 
