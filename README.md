@@ -98,11 +98,15 @@ On a fresh machine, from the repository root:
 
 | what | command |
 |---|---|
-| convert a few known intervals on the whole circuit at the typical corner (the main job) | `make convert` |
-| pass the tests: unit tests, the decode test and sign-off of every configuration | `make test` |
+| convert known intervals from 0.3 ns to 125.4 ns on the whole circuit at tt, ss and ff, and record each code against its interval in doc/convert.rst (the main job) | `make convert` |
+| pass the tests: unit tests, the decode test, the layout of gro_core and sign-off of every configuration | `make test` |
 
 Both commands install what they need first (`make setup`). The machine must provide ngspice with
-its XSPICE code models, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
+its XSPICE code models, Verilator, Icarus Verilog, KLayout's Python module, Magic and Netgen, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make convert` takes about an hour on 8 cores.
+`make mismatch` runs the long mismatch sweep into doc/mismatch.rst, `make layout` draws gro_core
+into build/gds/gro_core.gds, and `sh scripts/halve_step BENCH CORNER` repeats a bench with its
+time step halved.
 
 `signoff` is the tool that this project needs for its sign-off. It runs every bench at the typical,
 slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -114,6 +118,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the analog top `didring` |
+| layout/ | the klayout.db script that draws gro_core |
 | rtl/ | the conversion control logic and its co-simulation wrapper |
 | bench/ | ngspice testbenches, one per figure |
 | measure/ | the figure arithmetic that runs after each bench |
