@@ -30,7 +30,7 @@ step halved, and runs both.
      - extracted core, copy of the deck with a 2.5 ps step
      - met
    * - latency residue (start_stop)
-     - 5 ps
+     - 4.87 ps (5 ps in the halving run)
      - residue 0.0648 LSB and 0.0645 LSB at tt; each latency moved by 0.5 ps (0.12 %)
      - schematic core with wire estimates, before the core was drawn
      - the residue is met; the latencies themselves, which no row reads, are not
