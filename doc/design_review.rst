@@ -104,7 +104,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
        convert benches ran the ring 0.35 % slow.
      - Every bench whose figure is a time runs at a 5 ps maximum step. A tighter trtol at 20 ps
        did not help (125.40 ps), and 10 ps with trtol=1 read 125.06 ps.
-     - The halving runs in doc/timestep.rst, one per bench kind, made by scripts/halve_step.
+     - The halving runs recorded in doc/timestep.rst, which scripts/halve_step repeats. The
+       whole-circuit, supply-step and DNL benches have no halving run yet, and the sampler's
+       margins miss the rule; both are listed in signoff/pending.
    * - S4
      - serious
      - sampler_margin was -0.015 LSB at ff, because the D path's converter copy no longer matched
@@ -124,14 +126,17 @@ bench, row or test that covers the finding in this tree, or says that the part i
        co-simulation advances only on accepted steps, and the first source breakpoint after a
        logic output changed then failed. The same run stopped at tt once the step was 5 ps. The
        bridges now switch in 1 ps and the logic drivers, on transistors, shape the edges.
-     - make convert runs every conversion bench at tt, ss and ff (doc/convert.rst).
+     - The convert bench at tt, ss and ff in sign-off, which failed this way at tt before the
+       change. make convert runs every conversion bench at tt, ss and ff into doc/convert.rst,
+       and has not been run yet; listed in signoff/pending.
    * - S6
      - serious
      - Sign-off runs mismatch at tt only, and one ss sample put the buffer's input gm spread at
        21.7 % against its 15 % budget.
      - make mismatch runs dnl, sampler, buffer_track and buffer_loop at tt, ss and ff with fixed
        seeds, and the gm spread and the mismatch phase margin are rows of their own.
-     - doc/mismatch.rst, written by the sweep.
+     - buffer_gm_spread and buffer_phase_margin_mismatch in sign-off (tt samples). The sweep has
+       not been run yet, so doc/mismatch.rst does not exist; listed in signoff/pending.
    * - S7
      - serious
      - Matching CK to EN leaves the latch's sampling delay against the ring's first-transition
