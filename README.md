@@ -64,8 +64,14 @@ finished run.
 | INL on the model, model agreement | 1.5 LSB, 2% | not built | |
 | logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
 
-The convert windows read the truncated interval: codes 74, 20 and 2 for 9.3 ns, 2.6 ns and 0.3 ns
-at tt, against ring-step counts of 73, 20 and 1.
+Each convert window's code against its DET-to-WIN interval and against the ring's own steps from
+EN to the sample clock (the conversion row holds the second to 1 LSB, latency_match the first):
+
+| window | interval | tt: code, code - interval, code - steps | ss | ff |
+|---|---|---|---|---|
+| 1 | 9.3 ns (74 LSB) | 74, 0, +1 | 73, -1, 0 | 74, 0, +1 |
+| 2 | 2.6 ns (20 LSB) | 20, 0, 0 | 20, 0, +1 | 20, 0, 0 |
+| 3 | 0.3 ns (2 LSB) | 2, 0, +1 | 1, -1, 0 | 2, 0, +1 |
 
 That sign-off run ended SIGNOFF FAIL on three rows, each fixed in the tree since: the full-scale
 conversion ran past the bench's 30-minute limit on the loaded machine (the limit is now 120
