@@ -65,3 +65,10 @@ on the drawn and extracted gro_core, with the other blocks as schematics.
      - 0.141 LSB, 1 LSB
      - ff_highrc
      - met at all four (smallest margin 0.14 LSB to 0.49 LSB)
+   * - start_stop (latency_residue)
+     - 0.468 LSB
+     - ss_lowrc
+     - met at all four (0.131 LSB to 0.468 LSB)
+
+Nothing failed at the crossed corners. The prescaler has no bench of its own and was exercised
+through the sampler bench, and the whole-circuit benches were not run at these corners.
