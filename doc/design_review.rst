@@ -104,7 +104,8 @@ bench, row or test that covers the finding in this tree, or says that the part i
        convert benches ran the ring 0.35 % slow.
      - Every bench whose figure is a time runs at a 5 ps maximum step. A tighter trtol at 20 ps
        did not help (125.40 ps), and 10 ps with trtol=1 read 125.06 ps.
-     - The halving runs recorded in doc/timestep.rst, which scripts/halve_step repeats. The
+     - The 125.4 ns conversion now reads 1003, exactly its interval, at tt (convert_long). The
+       halving runs recorded in doc/timestep.rst, which scripts/halve_step repeats. The
        whole-circuit, supply-step and DNL benches have no halving run yet, and the sampler's
        margins miss the rule; both are listed in signoff/pending.
    * - S4

@@ -57,6 +57,7 @@ finished run.
 | buffer tracking error | 8 mV | 5.46 mV worst | tt, 30 mismatch samples |
 | active power | 6 mW | 3.98 mW | tt |
 | conversion, 9.3 ns, 2.6 ns and 0.3 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
+| conversion near full scale (125.4 ns) | 1 LSB | code 1003 for 1003 LSB, 1 LSB against 1002 ring steps | tt, separate run of the bench as committed |
 | start and stop latency match (own row) | 1 LSB | 0 LSB at tt and ff, -1 LSB at ss | code minus the DET-to-WIN interval |
 | latency residue (own row) | 0.5 LSB | 0.30 LSB at tt, 0.47 LSB at ss | start_stop bench, separate runs with the bench as committed |
 | sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.41, ss 0.24, two mismatch samples 0.34 and 0.33) |
