@@ -261,6 +261,10 @@ Testbenches
        the failure moved when the step changed (a convert run with 4 ps failed at 14 ns instead
        of 30 ns), more Newton iterations did not help, and it did not occur at 4.87 ps.
      - A maximum step of 4.87 ps in that bench.
+   * - The full-scale conversion gave no value in a sign-off run.
+     - With the extracted core and a 5 ps step it takes about 24 CPU-minutes, and on a loaded
+       machine it passed the bench's 30-minute limit.
+     - The limit is 120 minutes for convert_long and 60 minutes for convert.
 
 Build
 -----
