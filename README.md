@@ -74,7 +74,10 @@ EN to the sample clock (the conversion row holds the second to 1 LSB, latency_ma
 | 2 | 2.6 ns (20 LSB) | 20, 0, 0 | 20, 0, +1 | 20, 0, 0 |
 | 3 | 0.3 ns (2 LSB) | 2, 0, +1 | 1, -1, 0 | 2, 0, +1 |
 
-That sign-off run ended SIGNOFF FAIL on three rows, each fixed in the tree since: the full-scale
+A later run of `.ci/run` in a fresh clone of commit 5e8855f, with an empty home folder, ended
+SIGNOFF OPEN for didring (21 of 32 rows met, the other 11 the model, logic and flow rows listed as
+not built) and SIGNOFF PASS for gro_core, with exit 0 after 57 minutes on 8 cores, and gave the
+same figures. The run of 7acf303 ended SIGNOFF FAIL on three rows, each fixed in the tree since: the full-scale
 conversion ran past the bench's 30-minute limit on the loaded machine (the limit is now 120
 minutes), and the start_stop bench stopped with a time step too small at ss, and so gave no
 latency residue (its maximum step is now 4.87 ps; the residue figures above come from runs of the
