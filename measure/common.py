@@ -28,6 +28,22 @@ def read_cpu_time(folder):
     return seconds
 
 
+def parse_row(path, number, line, count):
+    """The floats of one table line, or an empty list for a blank line."""
+    fields = line.split()
+    if not fields:
+        return []
+    if len(fields) != count:
+        raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {count}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasureError(f"{path}:{number}: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}:{number}: value not finite")
+    return values
+
+
 def read_columns(path, columns):
     """Read a whitespace table of floats with a fixed column count (ngspice wrdata)."""
     rows = []
@@ -37,18 +53,9 @@ def read_columns(path, columns):
         raise MeasureError(f"missing data file: {error}") from error
     with handle:
         for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from error
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: value not finite")
-            rows.append(values)
+            values = parse_row(path, number, line, columns)
+            if values:
+                rows.append(values)
     if not rows:
         raise MeasureError(f"{path}: no data")
     return rows
@@ -66,17 +73,7 @@ def read_table(path, names):
             raise MeasureError(f"{path}: unexpected columns {header}")
         columns = [[] for _ in names]
         for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(names):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from error
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: value not finite")
+            values = parse_row(path, number, line, len(names))
             for column, value in zip(columns, values):
                 column.append(value)
     if len(columns[0]) < 2:
