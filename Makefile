@@ -59,11 +59,11 @@ pending:
 test: setup unit decode signoff pending
 
 # Convert known intervals across the range at tt, ss and ff, recorded in doc/convert.rst
-convert: setup cosim
+convert: setup cosim layout
 	sh scripts/convert_record
 
 # Long mismatch sweep at tt, ss and ff, recorded in doc/mismatch.rst
-mismatch: setup
+mismatch: setup layout
 	sh scripts/mismatch
 
 clean:
