@@ -13,17 +13,17 @@ didring sampler timing bench
 .param win_edges = 4
 .param hold_start = 15n
 
-* hold the supplies at zero while the Vc search runs
-VDD vdd 0 {vdd*(1-search_on)}
-VDDS vdd_sampler 0 {vdd*(1-search_on)}
-VDDP vdd_prescaler 0 {vdd*(1-search_on)}
+* supplies; search_vdd only names the ring's supply for the Vc search
+VDD vdd 0 {vdd}
+VDDS vdd_sampler 0 {vdd}
+VDDP vdd_prescaler 0 {vdd}
+VSEARCH_DD search_vdd 0 {vdd}
 
-* mismatch-free ring for the Vc search
-VSEARCH_DD search_vdd 0 {vdd*search_on}
+* Vc search on this bench's own ring: VC is held at the trial value through 1 ohm while the
+* search runs and let go (1 Tohm) for the run, and the ring, prescaler and sampler run without
+* their mismatch during the search (see vc_search.inc)
 VSEARCH_VC search_vc 0 {vc_search}
-VSEARCH_EN search_en_source 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
-RSEARCH_EN search_en_source search_en 50
-XSEARCH search_vc search_en search_p0 search_n0 search_vdd 0 vc_search_ring
+RSEARCH_VC search_vc vc {1 + 1e12*(1 - search_on)}
 
 * drive Vc through the buffer and 1 mm of line
 VVCIN vcin_source 0 {vc_search}
@@ -31,11 +31,16 @@ RVCIN vcin_source vcin 50
 XBUF vcin vcb vdd 0 vc_buffer
 XLINE vcb vc vc_line
 
-* ring, prescaler and sampler
-XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
-XPRE dts0 en q1 q2 vdd_prescaler 0 prescaler
+* ring, prescaler and sampler, with stage 0 on the nodes that the Vc search times
+.subckt sampler_dut VC EN CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT
++ VDD VDDP VDDS VSS MC_MM_SWITCH=0
+XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
+XPRE DTS0 EN Q1 Q2 VDDP VSS prescaler
+XSAMP CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDDS VSS sampler
+.ends sampler_dut
+XDUT vc en ck search_p0 search_n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt
++ vdd vdd_prescaler vdd_sampler 0 sampler_dut MC_MM_SWITCH={MC_MM_SWITCH*(1-search_on)}
 XCK win ck vdd_sampler 0 sampler_inv wn=2 wp=16
-XSAMP ck p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd_sampler 0 sampler
 
 * load every logic pin with one inverter
 XLEN en vdd 0 logic_load
@@ -51,15 +56,16 @@ XLPB0 pb0 vdd 0 logic_load
 XLPB1 pb1 vdd 0 logic_load
 XLH halt vdd 0 logic_load
 
-* start the ring once, at 1 ns
-VEN en_source 0 pwl(0 0 1n 0 1.05n {vdd*(1-search_on)})
+* start the ring at 100 ps in each search trial, and once at 1 ns in the run
+VEN en_source 0 pulse(0 {vdd} {100p + 900p*(1 - search_on)} 50p 50p 1u 2u)
 REN en_source en 50
 
 * WIN starts low, so every latch has resolved at the operating point, and is armed at 0.3 ns.
 * Two trains of stop edges follow, each covering one ring period in steps of two periods
 * plus 1/win_edges of a period. The second train follows on, half a step later, and sees
 * the other prescaler bit at each ring phase.
-VWIN win_arm 0 pwl(0 0 0.3n 0 0.35n {vdd*(1-search_on)})
+* WIN is held high during the search, so that the sample clock is low as it is in the run
+VWIN win_arm 0 pwl(0 {vdd*search_on} 0.3n {vdd*search_on} 0.35n {vdd})
 VWINA win_first win_arm pulse(0 {-vdd*(1-search_on)} {win_start} 50p 50p {win_low} {win_period} {win_edges})
 VWINB win_trains win_first pulse(0 {-vdd*(1-search_on)} {win_second} 50p 50p {win_low} {win_period} {win_edges})
 VWINH win_source win_trains pulse(0 {-vdd*(1-search_on)} {hold_start} 50p 50p 5.5n 1u 1)
@@ -82,9 +88,9 @@ let stop_time = 0
 
 * measure the idle supply currents before the first stop, then the ring period under stops
 * 2 ns apart, because every stop kicks the ring and lengthens its mean period
-save v(p0) v(n0) v(vdd) i(vdds) i(vddp)
+save v(search_p0) v(search_n0) v(vdd) i(vdds) i(vddp)
 tran 10p 20.6n
-let s0 = v(p0) - v(n0)
+let s0 = v(search_p0) - v(search_n0)
 meas tran supply_v find v(vdd) at=2n
 meas tran sampler_a avg i(vdds) from=2.5n to=6.5n
 meas tran prescaler_a avg i(vddp) from=2.5n to=6.5n
@@ -116,19 +122,19 @@ alterparam hold_start = 1e-6
 reset
 
 * run the trains and write the waveforms for the post step
-save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(q1) v(q2) v(xsamp.q1b) v(xsamp.q2b) v(win) v(en) v(halt)
+save v(search_p0) v(search_n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(q1) v(q2) v(xdut.xsamp.q1b) v(xdut.xsamp.q2b) v(win) v(en) v(halt)
 save v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1)
-save v(xsamp.xpb0.outp) v(xsamp.xpb0.outn) v(xsamp.xpb1.outp) v(xsamp.xpb1.outn)
+save v(xdut.xsamp.xpb0.outp) v(xdut.xsamp.xpb0.outn) v(xdut.xsamp.xpb1.outp) v(xdut.xsamp.xpb1.outn)
 set value = "$&const.stop_time"
 tran 10p $value
-let s0 = v(p0) - v(n0)
+let s0 = v(search_p0) - v(search_n0)
 let s1 = v(p1) - v(n1)
 let s2 = v(p2) - v(n2)
 let s3 = v(p3) - v(n3)
-let q1d = v(q1) - v(xsamp.q1b)
-let q2d = v(q2) - v(xsamp.q2b)
-let pb0d = (v(xsamp.xpb0.outp) + v(xsamp.xpb0.outn) - abs(v(xsamp.xpb0.outp) - v(xsamp.xpb0.outn)))/2
-let pb1d = (v(xsamp.xpb1.outp) + v(xsamp.xpb1.outn) - abs(v(xsamp.xpb1.outp) - v(xsamp.xpb1.outn)))/2
+let q1d = v(q1) - v(xdut.xsamp.q1b)
+let q2d = v(q2) - v(xdut.xsamp.q2b)
+let pb0d = (v(xdut.xsamp.xpb0.outp) + v(xdut.xsamp.xpb0.outn) - abs(v(xdut.xsamp.xpb0.outp) - v(xdut.xsamp.xpb0.outn)))/2
+let pb1d = (v(xdut.xsamp.xpb1.outp) + v(xdut.xsamp.xpb1.outn) - abs(v(xdut.xsamp.xpb1.outp) - v(xdut.xsamp.xpb1.outn)))/2
 set wr_singlescale
 set wr_vecnames
 wrdata sampler_waves.txt s0 s1 s2 s3 q1d q2d v(win) v(en) v(halt) v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1) pb0d pb1d
