@@ -22,8 +22,8 @@ XMN2 FPL VC TN VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 as=17.4 ad=17.4 ps=120.5
 
 * tail steering
 XMSW SW VREF TP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 as=17.4 ad=17.4 ps=120.58 pd=120.58 $ takes the P tail once VCIN passes VREF
-XMSD SW SW VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ steering mirror input
-XMTN TN SW VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 0.75 of the P tail evens the pair gm
+XMSD SW SW VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ steering mirror input, 256 um2 so that its ratio to MTN holds under mismatch
+XMTN TN SW VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.75 of the P tail evens the pair gm; l=8 also matches the ratio at ss
 XMRI VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 1.4 uA
 XMRD VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ VREF about 0.6 V, inside the overlap
 
