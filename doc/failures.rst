@@ -37,6 +37,19 @@ Vc buffer
    * - The DC sweep of the tracking bench needed gmin stepping at every point (107 s a sample).
      - ngspice's operating point with the kit's models under the HSPICE compatibility mode.
      - A slow transient ramp of 10 mV/us replaces the DC sweep.
+   * - In the mismatch sweep the input gm spread reached 21.9 % at ss (25 of 100 samples over
+       15 %; nominal 12.2 %), at commit d6a4709.
+     - Two causes. The steering mirror MSD:MTN (8 um x 2 um and 6 um x 2 um) sets the N pair's
+       tail against the P pair's, and its mismatch moved that ratio by up to 4.4 %; at l = 2 um
+       its ratio also ran low at ss. And the bench took the gm of one device of each pair, which
+       moves to first order with the pair's current split (set by the mismatch of the folded
+       stage), while a pair's transconductance to a differential input, 2 gm1 gm2/(gm1 + gm2),
+       moves only to second order.
+     - MSD and MTN are 32 um x 8 um and 24 um x 8 um, and buffer_track takes each pair's
+       2 gm1 gm2/(gm1 + gm2). In design runs of 20 samples a corner the worst spread fell to
+       8.1 % (ss), 8.8 % (tt) and 11.1 % (ff), with a standard deviation near 0.5 %; with the
+       new bench alone the ss spread stayed at 12.8 % nominal and 14.8 % worst, and with the
+       new mirror alone the ss samples still reached 14.6 %. Phase margin 61.5 deg worst.
 
 Ring core
 ---------
