@@ -45,8 +45,16 @@ step halved, and runs both.
      - not run yet; the codes are integers and the ring period inside them is the step bench's
      - none
      - listed in signoff/pending
-   * - supply step, fine DNL
+   * - supply step (supply_step)
      - 5 ps
-     - not run yet
-     - none
-     - listed in signoff/pending
+     - full-scale code error 2.796 LSB and 2.797 LSB for a 2 mV step at tt (0.036 %); ring period
+       0.99979 ns in both; settled period change -0.1531 %/mV in both
+     - ``sh scripts/halve_step supply_step tt`` on commit 213b569, extracted core
+     - met
+   * - fine DNL (dnl)
+     - 5 ps
+     - largest DNL 0.1251 LSB and 0.1247 LSB at tt (0.32 %, 0.0004 LSB or 0.05 ps); ring period
+       1.0077 ns and 1.0078 ns (0.01 %); the DNL's own resolution is 0.13 LSB
+     - ``sh scripts/halve_step dnl tt`` on commit 213b569, extracted core
+     - the ring period is met; the DNL, a small difference of step widths, moves by more than
+       0.05 % of itself; listed in signoff/pending
