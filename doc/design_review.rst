@@ -26,7 +26,7 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - Where both pairs conduct, the input gm doubles and a loop set to 60 deg on one pair drops to
        about 41 deg.
      - Tail-current steering holds the input gm within 15% over the range.
-     - buffer_loop gives the worst phase margin over nine VCIN points at every corner (row buffer_phase_margin). buffer_track prints the input gm spread, which was within 15% without mismatch at every corner in design runs, but one ss mismatch sample reached 21.7%; that budget line is still open, and the sign-off run's mismatch samples are at tt only.
+     - buffer_loop gives the worst phase margin over nine VCIN points at every corner (row buffer_phase_margin). buffer_track prints the input gm spread (row buffer_gm_spread, 30 tt samples in sign-off); the mismatch sweep in doc/mismatch.rst holds it and the phase margin at tt, ss and ff over 100 samples a corner.
    * - R3
      - serious
      - At ss the standard-Vt Vc loads turn off above about 0.72 V, and 1 GHz needs a tuning gain
@@ -46,7 +46,7 @@ bench, row or test that covers the finding in this tree, or says that the part i
        and ff, and PA at F = 7 was taken only t_p before a prescaler change.
      - Six margins relative to t_p at every corner and mismatch sample, D built from the DTS and
        TSPC cell types, each nominal at the geometric middle of its window.
-     - The sampler bench steps the stop event across F = 7 to 0 and F = 3 to 4 at every corner, and in two mismatch samples at tt (the project's rows sampler_margin, sampler_margin_mismatch and sampler_code). sampler_margin is open at ff (-0.015 LSB) and listed in signoff/pending. Mismatch at ss and ff is not run in CI.
+     - The sampler bench steps the stop event across F = 7 to 0 and F = 3 to 4 at every corner, and in two mismatch samples at tt (the project's rows sampler_margin, sampler_margin_mismatch and sampler_code). sampler_margin has been met at ff since the D path was rebuilt (S4). Mismatch at ss and ff is not run in CI; the mismatch sweep runs it (doc/mismatch.rst).
    * - R6
      - serious
      - With the C-1 and CM-1 offsets, codes 1000 to 1023 need C = 32, so a 5-bit counter wraps and
@@ -105,9 +105,11 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - Every bench whose figure is a time runs at a 5 ps maximum step. A tighter trtol at 20 ps
        did not help (125.40 ps), and 10 ps with trtol=1 read 125.06 ps.
      - The 125.4 ns conversion now reads 1003, exactly its interval, at tt (convert_long). The
-       halving runs recorded in doc/timestep.rst, which scripts/halve_step repeats. The
-       whole-circuit, supply-step and DNL benches have no halving run yet, and the sampler's
-       margins miss the rule; both are listed in signoff/pending.
+       halving runs recorded in doc/timestep.rst, which scripts/halve_step repeats: the ring
+       period, the first period and supply_step meet the rule; the DNL moves by 0.32 % of itself
+       (0.0004 LSB) and the sampling margins by 0.15 % to 0.20 % (three attempts down to
+       1.25 ps); the whole-circuit conversion has no halving run yet. All three are listed in
+       signoff/pending.
    * - S4
      - serious
      - sampler_margin was -0.015 LSB at ff, because the D path's converter copy no longer matched
@@ -128,16 +130,19 @@ bench, row or test that covers the finding in this tree, or says that the part i
        logic output changed then failed. The same run stopped at tt once the step was 5 ps. The
        bridges now switch in 1 ps and the logic drivers, on transistors, shape the edges.
      - The convert bench at tt, ss and ff in sign-off, which failed this way at tt before the
-       change. make convert runs every conversion bench at tt, ss and ff into doc/convert.rst,
-       and has not been run yet; listed in signoff/pending.
+       change. make convert ran convert and convert_long (9.3 ns to 125.4 ns) at tt, ss and ff
+       without a stop, recorded in doc/convert.rst.
    * - S6
      - serious
      - Sign-off runs mismatch at tt only, and one ss sample put the buffer's input gm spread at
        21.7 % against its 15 % budget.
      - make mismatch runs dnl, sampler, buffer_track and buffer_loop at tt, ss and ff with fixed
-       seeds, and the gm spread and the mismatch phase margin are rows of their own.
-     - buffer_gm_spread and buffer_phase_margin_mismatch in sign-off (tt samples). The sweep has
-       not been run yet, so doc/mismatch.rst does not exist; listed in signoff/pending.
+       seeds, and the gm spread and the mismatch phase margin are rows of their own. Its first
+       run found the spread at 21.9 % at ss (25 of 100 samples over 15 %): the steering mirror
+       is now 16 times the area, and the bench takes each pair's differential transconductance
+       rather than one device's (doc/failures.rst).
+     - buffer_gm_spread and buffer_phase_margin_mismatch in sign-off (tt samples), and the sweep
+       in doc/mismatch.rst.
    * - S7
      - serious
      - Matching CK to EN leaves the latch's sampling delay against the ring's first-transition

@@ -128,6 +128,14 @@ Sampler and prescaler
    * - A TSPC stage drew 387 uA while CLK was low.
      - Its y-node reset fought the clocked precharge.
      - A CLK-gated device in series with the reset.
+   * - The sampling margins miss the time-step rule (halving the step must move a figure by
+       under 0.05 %), after three attempts: 10 ps to 5 ps moved the smallest margin from
+       0.189 LSB to 0.146 LSB (schematic core); 5 ps to 2.5 ps from 0.4025 LSB to 0.4017 LSB
+       (0.20 %); 2.5 ps to 1.25 ps from 0.4023 LSB to 0.4017 LSB (0.15 %).
+     - A margin is the distance between two latch decisions, each timed to about 0.1 ps by the
+       solver; 0.05 % of a 0.4 LSB margin is 0.025 ps.
+     - None. The bench runs at 10 ps, where the margin is 0.0048 LSB above the 2.5 ps figure,
+       and the row stays in signoff/pending with the best figure, 0.15 % at 2.5 ps.
    * - The D-path converter copy drew up to 200 uA.
      - N was high while WIN was high, so the converter conducted all the time.
      - Inputs swapped so that N is low while WIN is high, and a footer opened by HALT.

@@ -34,12 +34,27 @@ step halved, and runs both.
      - residue 0.0648 LSB and 0.0645 LSB at tt; each latency moved by 0.5 ps (0.12 %)
      - schematic core with wire estimates, before the core was drawn
      - the residue is met; the latencies themselves, which no row reads, are not
-   * - sampling margins (sampler)
+   * - sampling margins (sampler), attempt 1
      - 10 ps
      - smallest margin 0.189 LSB and 0.146 LSB at tt; t_p 1.173 LSB and 0.946 LSB
      - the final D path, schematic core with wire estimates, before the core was drawn
-     - not met: a margin moves by one vernier step when a stop crosses a decision point, so a
-       smaller step alone cannot reach 0.05 %; listed in signoff/pending
+     - not met: a stop crossed a latch's decision point, so a margin moved by one vernier step
+   * - sampling margins (sampler), attempt 2
+     - 5 ps
+     - smallest margin 0.4025 LSB and 0.4017 LSB at tt (0.20 %); t_p 1.343 LSB in both
+     - ``sh scripts/halve_step sampler tt`` on a copy of commit ed02079 with the bench's step at
+       5 ps, extracted core; the 5 ps run repeated after an interrupted first try
+     - not met
+   * - sampling margins (sampler), attempt 3
+     - 2.5 ps
+     - smallest margin 0.4023 LSB and 0.4017 LSB at tt (0.15 %); t_p 1.343 LSB and 1.344 LSB;
+       at the bench's own 10 ps the margin is 0.4071 LSB (1.2 % from 2.5 ps)
+     - copies of commit 108f404 with the bench at 2.5 ps (Vc search at 5 ps) and at 1.25 ps
+       (search at 2.5 ps), extracted core; 860 and 1612 CPU-seconds
+     - not met: from 5 ps down the margin moves by 0.0006 LSB to 0.0008 LSB (0.1 ps) a halving,
+       which is the solver's scatter on a latch decision rather than a trend; 0.05 % of a
+       0.4 LSB margin is 0.025 ps. The bench stays at 10 ps (364 CPU-seconds, 0.0048 LSB from
+       the 2.5 ps figure); listed in signoff/pending
    * - whole-circuit conversion (convert, convert_long, sequence)
      - 5 ps (sequence 10 ps)
      - not run yet; the codes are integers and the ring period inside them is the step bench's
