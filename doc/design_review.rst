@@ -151,10 +151,13 @@ bench, row or test that covers the finding in this tree, or says that the part i
        start delay scaled by 1.49 at ss and 0.63 at ff, so a copy of a ring stage on VC was used.
      - latency_residue at every corner.
    * - S8
-     - serious (checked)
+     - serious (open)
      - With t_p at 2.2 to 2.4 LSB at tt, 4 - t_p can fall under 0.5 LSB at ss.
-     - None beyond re-checking once start_stop drives the sample clock.
-     - sampler_margin at ss, and the mismatch sweep.
+     - None yet. Without mismatch the ss margins hold (smallest slack 0.24 LSB), but the
+       unfinished mismatch sweep of commit 108f404 found PB's margin at F = 3 at 0.33 LSB
+       against 0.5 LSB in ss sample 8, and a decoded code 2 LSB from the ring steps in ss
+       samples 1, 7 and 13 (doc/failures.rst).
+     - sampler_margin at ss, and the mismatch sweep; listed in signoff/pending.
    * - S9
      - serious
      - A DET echo 50 ps after WIN falls cleared EN before the latches sampled.

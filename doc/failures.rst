@@ -128,6 +128,16 @@ Sampler and prescaler
    * - A TSPC stage drew 387 uA while CLK was low.
      - Its y-node reset fought the clocked precharge.
      - A CLK-gated device in series with the reset.
+   * - In the mismatch sweep (commit 108f404, stopped with 7 of 30 ss samples and no ff sample
+       done), ss sample 8 held PB's margin at F = 3 to 0.33 LSB against 0.5 LSB (slack
+       -0.17 LSB), and ss samples 1, 7 and 13 decoded a code 2 LSB from the ring steps against
+       at most 1. The 31 tt runs and the ss and ff runs without mismatch met every row (smallest
+       slack 0.21 LSB at tt, 0.15 LSB at ff).
+     - Not found yet. The PB margin at F = 3 is the 4 - t_p case of the design review's S8,
+       where t_p is longest (ss); the 2 LSB code errors come in samples whose margins are all
+       positive, so a margin alone does not explain them.
+     - None yet; sampler_margin_mismatch and sampler_code stay open for ss in the sweep, listed
+       in signoff/pending.
    * - The sampling margins miss the time-step rule (halving the step must move a figure by
        under 0.05 %), after three attempts: 10 ps to 5 ps moved the smallest margin from
        0.189 LSB to 0.146 LSB (schematic core); 5 ps to 2.5 ps from 0.4025 LSB to 0.4017 LSB

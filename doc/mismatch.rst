@@ -1,0 +1,46 @@
+Mismatch sweep
+==============
+
+This file is written by ``make mismatch`` (scripts/mismatch) and is not edited by hand.
+It holds the tables that ``signoff sim`` left for each bench, run at tt, ss and ff with
+fixed seeds; each section names the commit that ran it.
+
+buffer_track
+------------
+
+Command: ``signoff sim signoff/didring.toml buffer_track --corner tt,ss,ff --samples 100``,
+run on commit 108f404 on 2026-12-21
+(exit 0, every row met).
+
+::
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | largest \|VC - VCIN\| for VCIN from 0.15 V to VDD-0.15 V, every mismatch sample, on the schematic | at most 8 | 6.436 | mV | ss sample 82 | 0.1758 | 6.436 | met on the schematic |
+   | largest current that both input-pair tails carry at one VCIN (the maximum over the range of the smaller tail), at every corner without mismatch; at ss it shows that the low-Vt pairs leave no dead zone | at least 0.5 | 2.97 | uA | ss | 2.97 | 6.163 | met on the schematic |
+   | largest input transconductance over the VCIN range against the smallest, less one, every corner and mismatch sample, on the schematic | at most 15 | 11.13 | % | ff sample 11 | 5.927 | 11.13 | met on the schematic |
+
+buffer_loop
+-----------
+
+Command: ``signoff sim signoff/didring.toml buffer_loop --corner tt,ss,ff --samples 100``,
+run on commit 108f404 on 2026-12-21
+(exit 0, every row met).
+
+::
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | worst unity-buffer loop phase margin over the Vc range, with its Vc line and ring load, on the schematic | at least 55 | 61.54 | deg | ff | 61.54 | 66.96 | met on the schematic |
+   | the worst loop phase margin of buffer_phase_margin, in mismatch samples | at least 55 | 60.42 | deg | ff sample 18 | 60.42 | 68.85 | met on the schematic |
+
+dnl
+---
+
+No finished run is recorded; signoff/pending says why.
+
+sampler
+-------
+
+No finished run is recorded; signoff/pending says why.
+
