@@ -292,6 +292,15 @@ Testbenches
        the failure moved when the step changed (a convert run with 4 ps failed at 14 ns instead
        of 30 ns), more Newton iterations did not help, and it did not occur at 4.87 ps.
      - A maximum step of 4.87 ps in that bench.
+   * - convert_range (64.3 ns and 100.7 ns windows, run only by make convert) stopped with a time
+       step too small at 282.3 ns at tt, ss and ff, 24.6 ns after its second stop, during the
+       readout; the trouble node named was inside vc_buffer. Its first run, on a loaded
+       machine, had passed the bench's 60-minute limit instead.
+     - Not found yet. The time is the same at every corner, so it is tied to a source or logic
+       breakpoint rather than to the circuit's own timing, as in the failures at CLK edges
+       above.
+     - None yet; the bench's limit is 240 minutes, and the record lists the three runs as
+       without result.
    * - The full-scale conversion gave no value in a sign-off run.
      - With the extracted core and a 5 ps step it takes about 24 CPU-minutes, and on a loaded
        machine it passed the bench's 30-minute limit.

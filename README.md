@@ -39,29 +39,30 @@ event, so no boundary between the three fields can cause a large error.
 
 ## Results
 
-The figures below come from the sign-off run of commit 7acf303 (`signoff run
-signoff/didring.toml` in the working tree, on 8 cores), unless a row names another run. gro_core
-is drawn by `layout/gro_core.py` and every bench simulates its extracted netlist (capacitance
-only); vc_buffer, start_stop, prescaler and sampler are schematics with estimated wire loads. Every
-block is transistors, and the logic runs in ngspice through d_cosim. The drawn core alone,
-`signoff run signoff/gro_core.toml`, ends SIGNOFF PASS: zero DRC errors, LVS match, and the first
-period met at tt, ss and ff. `python3 scripts/results_table.py` prints the sign-off tables from a
-finished run.
+The figures below come from the sign-off step of `.ci/run` in a fresh clone of commit d6e7d33 with
+an empty home folder, on 8 cores (2026-12-21), unless a row names another run. gro_core is drawn by
+`layout/gro_core.py` and every bench simulates its extracted netlist (capacitance only); vc_buffer,
+start_stop, prescaler and sampler are schematics with estimated wire loads. Every block is
+transistors, and the logic runs in ngspice through d_cosim. The drawn core alone, `signoff run
+signoff/gro_core.toml`, ends SIGNOFF PASS: zero DRC errors, LVS match, and the first period met at
+tt, ss and ff. `python3 scripts/results_table.py` prints the sign-off tables from a finished run.
 
 | row | limit | result | where |
 |---|---|---|---|
 | mean fine step | 125 ps within 3% | 124.90 ps to 124.99 ps | tt, ss, ff, extracted core, Vc through the buffer |
 | fine DNL | 0.6 LSB | 0.263 LSB worst | tt, 16 mismatch samples, extracted core |
 | first period after gate-on | within 3% | 1.50% worst | ss (tt 0.20%, ff 1.31%), extracted core |
-| buffer phase margin | 55 deg or more | 61.6 deg worst | ff, worst of nine Vc points |
-| buffer tracking error | 8 mV | 5.46 mV worst | tt, 30 mismatch samples |
+| buffer phase margin | 55 deg or more | 61.5 deg worst; 60.4 deg in 300 mismatch samples | ff; the samples from `make mismatch` (doc/mismatch.rst) |
+| buffer tracking error | 8 mV | 5.46 mV worst; 6.44 mV in 300 mismatch samples | tt, 30 samples; the 300 from `make mismatch` |
+| buffer input gm spread (own row) | 15% | 8.84% worst; 11.1% in 300 mismatch samples | tt, 30 samples; the 300 from `make mismatch` |
 | active power | 6 mW | 3.98 mW | tt |
 | conversion, 9.3 ns, 2.6 ns and 0.3 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
-| conversion near full scale (125.4 ns) | 1 LSB | code 1003 for 1003 LSB, 1 LSB against 1002 ring steps | tt, separate run of the bench as committed |
+| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB against ring steps; code 1003 for 1003 LSB at tt and ff, 1002 at ss | tt in sign-off; ss and ff from `make convert` (doc/convert.rst) |
 | start and stop latency match (own row) | 1 LSB | 0 LSB at tt and ff, -1 LSB at ss | code minus the DET-to-WIN interval |
-| latency residue (own row) | 0.5 LSB | 0.30 LSB at tt, 0.47 LSB at ss | start_stop bench, separate runs with the bench as committed |
-| sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.41, ss 0.24, two mismatch samples 0.34 and 0.33) |
+| latency residue (own row) | 0.5 LSB | 0.47 LSB worst | ss (tt 0.29, ff 0.13, two mismatch samples 0.32 and 0.30) |
+| sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.41, ss 0.24, two tt mismatch samples 0.35 and 0.38); not met in one ss mismatch sample of the unfinished sweep, see below |
 | supply step (own row) | 2.5 LSB/mV | 1.50 LSB/mV worst | ss, full-scale code error per mV of a VDD step |
+| wrong or unflagged results over the sequence cases (own row) | 0 | 0 | tt, ss, ff |
 | INL on the model, model agreement | 1.5 LSB, 2% | not built | |
 | logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
 
@@ -74,33 +75,42 @@ EN to the sample clock (the conversion row holds the second to 1 LSB, latency_ma
 | 2 | 2.6 ns (20 LSB) | 20, 0, 0 | 20, 0, +1 | 20, 0, 0 |
 | 3 | 0.3 ns (2 LSB) | 2, 0, +1 | 1, -1, 0 | 2, 0, +1 |
 
-A later run of `.ci/run` in a fresh clone of commit 5e8855f, with an empty home folder, ended
-SIGNOFF OPEN for didring (21 of 32 rows met, the other 11 the model, logic and flow rows listed as
-not built) and SIGNOFF PASS for gro_core, with exit 0 after 57 minutes on 8 cores, and gave the
-same figures. The run of 7acf303 ended SIGNOFF FAIL on three rows, each fixed in the tree since: the full-scale
-conversion ran past the bench's 30-minute limit on the loaded machine (the limit is now 120
-minutes), and the start_stop bench stopped with a time step too small at ss, and so gave no
-latency residue (its maximum step is now 4.87 ps; the residue figures above come from runs of the
-bench as committed). Everything that is not met or not built is listed in `signoff/pending` with
-its reason, and `make test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its
-size in vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
+That run of `.ci/run` ended SIGNOFF OPEN for didring (21 of 32 rows met; the other 11 are the
+model, logic and flow rows, listed as not built) and SIGNOFF PASS for gro_core, and both planted
+faults of didring and the layout fault of gro_core were caught. It shared the machine with the
+mismatch sweep below, so its wall time (spec step 95 minutes) and the CPU times are upper bounds.
+Everything that is not met or not built is listed in `signoff/pending` with its reason, and `make
+test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its size in
+vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
 power_on_clear) and, in the drawn core, a via left out of the decap's return (caught by LVS).
 
-| bench | runs | CPU s per run, largest |
-|---|---|---|
-| bias_start | 3 | 11 |
-| buffer_loop | 3 + 4 samples | 18 |
-| buffer_track | 3 + 30 samples | 7 |
-| convert | 3 | 1369 |
-| dnl | 16 samples | 233 |
-| gate_on | 3 | 155 |
-| power_on | 3 | 15 |
-| sampler | 3 + 2 samples | 704 |
-| step | 3 | 220 |
-| supply_step | 3 | 475 |
+`make mismatch` (doc/mismatch.rst) has recorded buffer_track and buffer_loop over 100 samples a
+corner at tt, ss and ff on commit 108f404, with every row met. Its sampler sweep was stopped
+unfinished: the tt samples met every row, but at ss one sample held a sampling margin 0.17 LSB
+short and three decoded a code 2 LSB from the ring steps (doc/failures.rst); the dnl sweep has not
+been run to the end. `make convert` (doc/convert.rst) has recorded convert and convert_long at tt,
+ss and ff, every code within 1 LSB of its interval; its convert_range bench stopped with a time
+step too small during a readout at every corner (doc/failures.rst).
 
-The CPU times were read in a run that shared the machine with other simulations, so they are
-upper bounds.
+| bench | runs | CPU s per run, largest | CPU s, all runs |
+|---|---|---|---|
+| bias_start | 3 | 17 | 48 |
+| buffer_loop | 7 | 24 | 144 |
+| buffer_track | 33 | 9 | 215 |
+| convert | 3 | 1575 | 4470 |
+| convert_long | 1 | 1748 | 1748 |
+| dnl | 16 | 350 | 5284 |
+| gate_on | 3 | 221 | 629 |
+| power_on | 3 | 16 | 41 |
+| sampler | 5 | 394 | 1909 |
+| sequence | 3 | 1594 | 4409 |
+| start_stop | 5 | 609 | 2847 |
+| step | 3 | 288 | 862 |
+| supply_step | 3 | 503 | 1466 |
+
+The whole of didring's sign-off takes about 24 000 CPU-seconds (400 CPU-minutes) as read in that
+loaded run, against a plan of 160 CPU-minutes for all of CI; the whole-circuit benches (convert,
+convert_long, sequence) take 45 % of it.
 
 ## Set-up and use
 
@@ -113,7 +123,7 @@ On a fresh machine, from the repository root:
 
 Both commands install what they need first (`make setup`). The machine must provide ngspice with
 its XSPICE code models, Verilator, Icarus Verilog, KLayout's Python module, Magic and Netgen, the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make convert` takes about an hour on 8 cores.
+SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make convert` takes one to two hours on 8 cores.
 `make mismatch` runs the long mismatch sweep into doc/mismatch.rst, `make layout` draws gro_core
 into build/gds/gro_core.gds, and `sh scripts/halve_step BENCH CORNER` repeats a bench with its
 time step halved.
