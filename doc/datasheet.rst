@@ -136,7 +136,9 @@ Performance
 -----------
 
 The figures below are from the sign-off run of commit 7acf303 (``signoff run
-signoff/didring.toml``), at the corner's searched Vc. gro_core is the drawn core, extracted with
+signoff/didring.toml``), at the corner's searched Vc, except the buffer phase margin, which is from
+the sign-off step of ``.ci/run`` on commit d6e7d33, after the buffer's steering mirror was enlarged
+(commit 108f404). That run repeated the other figures of this table to the digits shown. gro_core is the drawn core, extracted with
 capacitance only; the buffer, start_stop, prescaler and sampler are schematics with estimated wire
 loads. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C,
 low R and C).
@@ -165,9 +167,9 @@ low R and C).
      - 1.50
      - 1.31
    * - Buffer phase margin, worst of nine Vc points (deg)
-     - 65.5
-     - 67.7
-     - 61.6
+     - 65.2
+     - 67.0
+     - 61.5
    * - Active power of the IP while converting (mW)
      - 3.98
      - 3.01

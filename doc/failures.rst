@@ -128,8 +128,8 @@ Sampler and prescaler
    * - A TSPC stage drew 387 uA while CLK was low.
      - Its y-node reset fought the clocked precharge.
      - A CLK-gated device in series with the reset.
-   * - In the mismatch sweep (commit 108f404, stopped with 7 of 30 ss samples and no ff sample
-       done), ss sample 8 held PB's margin at F = 3 to 0.33 LSB against 0.5 LSB (slack
+   * - In the mismatch sweep (commit 108f404, unfinished when read: 7 of 30 ss samples and no ff
+       sample done), ss sample 8 held PB's margin at F = 3 to 0.33 LSB against 0.5 LSB (slack
        -0.17 LSB), and ss samples 1, 7 and 13 decoded a code 2 LSB from the ring steps against
        at most 1. The 31 tt runs and the ss and ff runs without mismatch met every row (smallest
        slack 0.21 LSB at tt, 0.15 LSB at ff).
