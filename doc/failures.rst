@@ -133,9 +133,18 @@ Sampler and prescaler
        -0.17 LSB), and ss samples 1, 7 and 13 decoded a code 2 LSB from the ring steps against
        at most 1. The 31 tt runs and the ss and ff runs without mismatch met every row (smallest
        slack 0.21 LSB at tt, 0.15 LSB at ff).
-     - Not found yet. The PB margin at F = 3 is the 4 - t_p case of the design review's S8,
-       where t_p is longest (ss); the 2 LSB code errors come in samples whose margins are all
-       positive, so a margin alone does not explain them.
+     - The PB margin at F = 3 is the 4 - t_p case of the design review's S8, where t_p is
+       longest (ss); not yet analysed further. The 2 LSB code errors, read from the runs' own
+       waveforms with measure/sampler.py: nearly every stop of every ss run decodes one step
+       more than the ring steps before the stop plus the start latency, because in this bench
+       the latches' sampling latency exceeds the ring's start latency by 0.81 LSB to 0.95 LSB
+       (latency_residual_lsb; the bench clocks the latches from WIN through one inverter and
+       starts the ring from an ideal EN). Mismatch spreads the four phase latches' sampling
+       instants by 0.15 LSB to 0.25 LSB (clock_skew_lsb, 0.04 LSB without mismatch), and a stop
+       just before a ring step then decodes two steps more (sample 1 at its 25th stop, sample 7
+       at its 41st). In the whole circuit start_stop sets that latency difference instead
+       (latency_residue, 0.47 LSB at ss); whether the bench's reference should follow it is
+       not yet decided.
      - None yet; sampler_margin_mismatch and sampler_code stay open for ss in the sweep, listed
        in signoff/pending.
    * - The sampling margins miss the time-step rule (halving the step must move a figure by
