@@ -73,3 +73,10 @@ step halved, and runs both.
      - ``sh scripts/halve_step dnl tt`` on commit 213b569, extracted core
      - the ring period is met; the DNL, a small difference of step widths, moves by more than
        0.05 % of itself; listed in signoff/pending
+   * - fine DNL (dnl), attempt 2
+     - 2.5 ps
+     - largest DNL 0.1247 LSB at 2.5 ps (524 CPU-seconds); the 1.25 ps run stopped with a time
+       step too small at 4.5 ns, the end of a Vc-search trial
+     - copies of commit c974e8d with the bench and its Vc search at 2.5 ps and at 1.25 ps,
+       extracted core
+     - no comparison: the halved run gave no figure
