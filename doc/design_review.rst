@@ -107,9 +107,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - The 125.4 ns conversion now reads 1003, exactly its interval, at tt (convert_long). The
        halving runs recorded in doc/timestep.rst, which scripts/halve_step repeats: the ring
        period, the first period and supply_step meet the rule; the DNL moves by 0.32 % of itself
-       (0.0004 LSB; a second attempt from 2.5 ps gave no figure at 1.25 ps) and the sampling margins by 0.15 % to 0.20 % (three attempts down to
-       1.25 ps); the whole-circuit conversion has no halving run yet. All three are listed in
-       signoff/pending.
+       (0.0004 LSB; a second attempt from 2.5 ps gave no figure at 1.25 ps) and the sampling
+       margins by 0.15 % to 0.20 % (three attempts down to 1.25 ps); the whole-circuit
+       conversion has no halving run yet. All three are listed in signoff/pending.
    * - S4
      - serious
      - sampler_margin was -0.015 LSB at ff, because the D path's converter copy no longer matched
