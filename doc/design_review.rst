@@ -156,8 +156,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - With t_p at 2.2 to 2.4 LSB at tt, 4 - t_p can fall under 0.5 LSB at ss.
      - None yet. Without mismatch the ss margins hold (smallest slack 0.24 LSB), but the
        unfinished mismatch sweep of commit 108f404 found PB's margin at F = 3 at 0.33 LSB
-       against 0.5 LSB in ss sample 8, and a decoded code 2 LSB from the ring steps in ss
-       samples 1, 7 and 13 (doc/failures.rst).
+       against 0.5 LSB in ss sample 8, PA's at F = 4 at 0.39 LSB in ss sample 26, PB's at F = 0
+       under 0.5 LSB in 5 of 13 ff samples, and a decoded code 2 LSB from the ring steps in 9
+       ss samples (doc/failures.rst).
      - sampler_margin at ss, and the mismatch sweep; listed in signoff/pending.
    * - S9
      - serious

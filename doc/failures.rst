@@ -128,14 +128,16 @@ Sampler and prescaler
    * - A TSPC stage drew 387 uA while CLK was low.
      - Its y-node reset fought the clocked precharge.
      - A CLK-gated device in series with the reset.
-   * - In the mismatch sweep (commit 108f404, unfinished when read: 7 of 30 ss samples and no ff
-       sample done), ss sample 8 held PB's margin at F = 3 to 0.33 LSB against 0.5 LSB (slack
-       -0.17 LSB), and ss samples 1, 7 and 13 decoded a code 2 LSB from the ring steps against
-       at most 1. The 31 tt runs and the ss and ff runs without mismatch met every row (smallest
-       slack 0.21 LSB at tt, 0.15 LSB at ff).
-     - The PB margin at F = 3 is the 4 - t_p case of the design review's S8, where t_p is
-       longest (ss); not yet analysed further. The 2 LSB code errors, read from the runs' own
-       waveforms with measure/sampler.py: nearly every stop of every ss run decodes one step
+   * - In the mismatch sweep (commit 108f404, stopped unfinished: 30 tt, 17 ss and 13 ff samples
+       done), the sampling margins missed their 0.5 LSB windows in 7 samples: at ff PB's margin
+       at F = 0 in samples 1, 5, 9, 12 and 13 (0.32 LSB worst, slack -0.18 LSB); at ss PB's at
+       F = 3 in sample 8 (0.33 LSB) and PA's at F = 4 in sample 26 (0.39 LSB). Nine ss samples
+       decoded a code 2 LSB from the ring steps against at most 1. The tt samples, and every run
+       without mismatch, met every row (smallest slack 0.21 LSB at tt, 0.15 LSB at ff).
+     - The margins: not yet analysed. Without mismatch only 0.15 LSB (ff) and 0.24 LSB (ss) of
+       slack are left, so the latches' mismatch need only move D - t_p by that much; the ss
+       case at F = 3 is the 4 - t_p case of the design review's S8. The 2 LSB code errors,
+       read from the runs' own waveforms with measure/sampler.py: nearly every stop of every ss run decodes one step
        more than the ring steps before the stop plus the start latency, because in this bench
        the latches' sampling latency exceeds the ring's start latency by 0.81 LSB to 0.95 LSB
        (latency_residual_lsb; the bench clocks the latches from WIN through one inverter and
@@ -145,8 +147,8 @@ Sampler and prescaler
        at its 41st). In the whole circuit start_stop sets that latency difference instead
        (latency_residue, 0.47 LSB at ss); whether the bench's reference should follow it is
        not yet decided.
-     - None yet; sampler_margin_mismatch and sampler_code stay open for ss in the sweep, listed
-       in signoff/pending.
+     - None yet; sampler_margin_mismatch and sampler_code stay open for ss and ff in the sweep,
+       listed in signoff/pending.
    * - The sampling margins miss the time-step rule (halving the step must move a figure by
        under 0.05 %), after three attempts: 10 ps to 5 ps moved the smallest margin from
        0.189 LSB to 0.146 LSB (schematic core); 5 ps to 2.5 ps from 0.4025 LSB to 0.4017 LSB
