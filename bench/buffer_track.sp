@@ -29,8 +29,9 @@ let error = v(vc) - v(vcin)
 let ptail = @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 let ntail = @m.xbuf.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbuf.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 let supply_current = -i(vddb)
-* each pair's transconductance to a differential input is 2 gm1 gm2/(gm1 + gm2), half the
-* harmonic mean of its two devices, so an unequal current split moves it only to second order
+* each pair's transconductance from its differential input to its differential output current
+* is 2 gm1 gm2/(gm1 + gm2), the harmonic mean of its two devices' gm, so an unequal current split
+* moves it only to second order
 let gmp1 = @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmp2 = @m.xbuf.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmn1 = @m.xbuf.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]

@@ -57,7 +57,7 @@ tt, ss and ff. `python3 scripts/results_table.py` prints the sign-off tables fro
 | buffer input gm spread (own row) | 15% | 8.84% worst; 11.1% in 300 mismatch samples | tt, 30 samples; the 300 from `make mismatch` |
 | active power | 6 mW | 3.98 mW | tt |
 | conversion, 9.3 ns, 2.6 ns and 0.3 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
-| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB against ring steps; code 1003 for 1003 LSB at tt and ff, 1002 at ss | tt in sign-off; ss and ff from `make convert` (doc/convert.rst) |
+| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB against ring steps; code 1003 for 1003 LSB at tt and ff, 1002 at ss | tt in sign-off; ss and ff from `make convert` on commit d6a4709, before the buffer's mirror change (doc/convert.rst) |
 | start and stop latency match (own row) | 1 LSB | 0 LSB at tt and ff, -1 LSB at ss | code minus the DET-to-WIN interval |
 | latency residue (own row) | 0.5 LSB | 0.47 LSB worst | ss (tt 0.29, ff 0.13, two mismatch samples 0.32 and 0.30) |
 | sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.41, ss 0.24, two tt mismatch samples 0.35 and 0.38); not met in 7 ss and ff mismatch samples of the unfinished sweep, see below |
@@ -88,8 +88,9 @@ power_on_clear) and, in the drawn core, a via left out of the decap's return (ca
 corner at tt, ss and ff on commit 108f404, with every row met. Its sampler sweep was stopped
 unfinished: the 30 tt samples met every row, but 5 of 13 ff samples and 2 of 17 ss samples held a
 sampling margin short of its 0.5 LSB window (by 0.18 LSB at worst), and 9 ss samples decoded a code
-2 LSB from the ring steps (doc/failures.rst); the dnl sweep has not been run to the end. `make convert` (doc/convert.rst) has recorded convert and convert_long at tt,
-ss and ff, every code within 1 LSB of its interval; its convert_range bench stopped with a time
+2 LSB from the ring steps (doc/failures.rst); the dnl sweep has not been run to the end.
+`make convert` (doc/convert.rst) has recorded convert and convert_long at tt, ss and ff on commit
+d6a4709, every code within 1 LSB of its interval; its convert_range bench stopped with a time
 step too small during a readout at every corner (doc/failures.rst).
 
 | bench | runs | CPU s per run, largest | CPU s, all runs |
