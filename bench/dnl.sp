@@ -25,7 +25,7 @@ RWIN win_source win 50
 XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
 XPRE DTS0 EN Q1 Q2 VDD VSS prescaler
 XCK WIN CK VDD VSS sampler_inv wn=2 wp=16
-XSAMP CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
+XSAMP CK VC P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
 .ends dnl_ring
 XRING vc en win search_p0 search_n0 f0 f1 f2 f3 search_vdd 0 dnl_ring MC_MM_SWITCH={MC_MM_SWITCH*(1-search_on)}
 

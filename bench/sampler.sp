@@ -36,7 +36,7 @@ XLINE vcb vc vc_line
 + VDD VDDP VDDS VSS MC_MM_SWITCH=0
 XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
 XPRE DTS0 EN Q1 Q2 VDDP VSS prescaler
-XSAMP CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDDS VSS sampler
+XSAMP CK VC P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDDS VSS sampler
 .ends sampler_dut
 XDUT vc en ck search_p0 search_n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt
 + vdd vdd_prescaler vdd_sampler 0 sampler_dut MC_MM_SWITCH={MC_MM_SWITCH*(1-search_on)}

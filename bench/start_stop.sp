@@ -59,7 +59,7 @@ XLINE vcb vc vc_line
 * ring, prescaler, sampler and the timing edges
 XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
 XPRE dts0 enl q1 q2 vdd 0 prescaler
-XSAMP ck p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
+XSAMP ck vc p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
 XDUT det win arm clr rst_n halt en enl ck vc vdd_timing 0 start_stop
 
 * logic pins, each loaded by one inverter

@@ -20,7 +20,7 @@ XBUF vcin vcb vdd 0 vc_buffer
 XLINE vcb vc vc_line
 XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vddc 0 gro_core
 XPRE dts0 en q1 q2 vdd 0 prescaler
-XSAMP 0 p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
+XSAMP 0 vc p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
 
 * mismatch-free ring for the Vc search
 VSEARCH_DD search_vdd 0 {vdd*search_on}

@@ -28,7 +28,7 @@ XBUF vcin vcb search_vdd 0 vc_buffer
 XLINE vcb vc vc_line
 XCORE vc en search_p0 search_n0 p1 n1 p2 n2 p3 n3 dts0 search_vdd 0 gro_core
 XPRE dts0 en q1 q2 search_vdd 0 prescaler
-XSAMP 0 search_p0 search_n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt search_vdd 0 sampler
+XSAMP 0 vc search_p0 search_n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt search_vdd 0 sampler
 
 .control
 set num_threads=1

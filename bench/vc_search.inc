@@ -31,7 +31,7 @@
 .subckt vc_search_ring VC EN P0 N0 VDD VSS MC_MM_SWITCH=0
 XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
 XPRE DTS0 EN Q1 Q2 VDD VSS prescaler
-XSAMP VSS P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
+XSAMP VSS VC P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
 .ends vc_search_ring
 
 .control

@@ -202,8 +202,8 @@ instead of VSS made no difference to a 2 mV step (3.08 LSB either way at tt, sch
 because the buffer pulls Vc back within about 10 ns, so it stays returned to VSS.
 
 The held ring draws an idle current of about 0.8 mA at tt, because the tails of three stages stay
-on to hold every node near its running level, and start_stop's copy of a ring stage draws about
-90 uA more. The Vc buffer draws 144 uA at tt.
+on to hold every node near its running level, start_stop's copy of a ring stage draws about
+90 uA more, and the sampler's copy in the PB delay about 240 uA (sampler bench, hold current). The Vc buffer draws 144 uA at tt.
 
 Error budget
 ------------

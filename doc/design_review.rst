@@ -115,10 +115,11 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - sampler_margin was -0.015 LSB at ff, because the D path's converter copy no longer matched
        the ring's converter.
      - D is built from copies of the cells in the t_p path (the ring's converter, the TSPC
-       flip-flop with its twin as load, the output buffer), each loaded as the original, and CKD
-       has a sharp driver. Most of the gain came from the driver: no copy without VC follows the
-       part of t_p that Vc holds constant, so D - t_p still moves from 1.2 LSB (ff) to 2.7 LSB
-       (ss).
+       flip-flop with its twin as load, the output buffer), each loaded as the original, then a
+       copy of a ring stage on VC loaded by MIM, and CKD has a sharp driver. The stage follows
+       the part of t_p that Vc holds constant, which no inverter did: with four inverters in
+       its place D - t_p moved from 1.1 LSB (ff) to 2.5 LSB (ss), and mismatch samples at ss
+       and ff missed their 0.5 LSB windows (doc/failures.rst).
      - sampler_margin and sampler_margin_mismatch at every corner, and the sampler part of the
        mismatch sweep.
    * - S5

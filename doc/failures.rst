@@ -134,21 +134,37 @@ Sampler and prescaler
        F = 3 in sample 8 (0.33 LSB) and PA's at F = 4 in sample 26 (0.39 LSB). Nine ss samples
        decoded a code 2 LSB from the ring steps against at most 1. The tt samples, and every run
        without mismatch, met every row (smallest slack 0.21 LSB at tt, 0.15 LSB at ff).
-     - The margins: not yet analysed. Without mismatch only 0.15 LSB (ff) and 0.24 LSB (ss) of
-       slack are left, so the latches' mismatch need only move D - t_p by that much; the ss
-       case at F = 3 is the 4 - t_p case of the design review's S8. The 2 LSB code errors,
-       read from the runs' own waveforms with measure/sampler.py: nearly every stop of every ss run decodes one step
-       more than the ring steps before the stop plus the start latency, because in this bench
-       the latches' sampling latency exceeds the ring's start latency by 0.81 LSB to 0.95 LSB
-       (latency_residual_lsb; the bench clocks the latches from WIN through one inverter and
-       starts the ring from an ideal EN). Mismatch spreads the four phase latches' sampling
-       instants by 0.15 LSB to 0.25 LSB (clock_skew_lsb, 0.04 LSB without mismatch), and a stop
-       just before a ring step then decodes two steps more (sample 1 at its 25th stop, sample 7
-       at its 41st). In the whole circuit start_stop sets that latency difference instead
-       (latency_residue, 0.47 LSB at ss); whether the bench's reference should follow it is
-       not yet decided.
-     - None yet; sampler_margin_mismatch and sampler_code stay open for ss and ff in the sweep,
-       listed in signoff/pending.
+     - Rerunning the failing samples with mismatch switched off block by block showed two
+       causes. At ff the circuit hardly moved: gro_core's and the prescaler's mismatch shifted
+       t_p by only 0.03 LSB to 0.05 LSB, but the stops near one prescaler change of one direction
+       lie about 0.68 LSB apart, so the shift moved one stop across the PB latches' decision and
+       the measured PB window by 0.4 LSB (ff sample 13: 0.69 LSB with mismatch in the sampler
+       alone, 0.32 LSB with mismatch everywhere but the sampler). What failed was the 0.15 LSB
+       of slack left without mismatch. At ss D - t_p was too long (PB at F = 3), because D - t_p
+       was four square-edge inverters, whose delay in LSB doubles from ff to ss, while part of
+       t_p is the ring's edge, which Vc holds. In ss sample 26 the PA margin lost about 0.3 LSB
+       to gro_core's mismatch (t_p longer) and 0.43 LSB to the same stop spacing. The code
+       errors: nearly every stop of every ss run decodes one step more than the ring steps
+       before the stop plus the start latency, because in this bench the latches' sampling
+       latency exceeds the ring's start latency by 0.81 LSB to 0.95 LSB (the bench clocks the
+       latches from WIN through one inverter and starts the ring from an ideal EN), and
+       gro_core's mismatch spreads the phase latches' sampling instants against the ring's
+       crossings by up to 0.42 LSB, so a stop just before a ring step decodes two more.
+     - The four inverters of D are replaced by a copy of a ring stage on VC, loaded by 28 fF of MIM
+       on each side, whose delay in LSB changes by only 1.2 times from ff to ss; Q1B, Q2B and their
+       copy in D are 1/2 um instead of the minimum, and a minimum inverter loads CKAB. The seven
+       failing samples then meet every margin (smallest slack 0.10 LSB, ff sample 12; ss sample 26
+       0.44 LSB; ss sample 8 0.42 LSB), and so do tt, ss and ff without mismatch (0.40, 0.72 and
+       0.15 LSB), in ``signoff sim`` runs of the sampler bench and in the sweep's decks of the seven
+       samples with the new sampler put in (same seeds). The copy draws its Vc load's current at all
+       times, about 0.24 mA. ss sample 8 now decodes a code 2 LSB from the ring steps (it read 1
+       before, and sample 26 went from 2 to 1); the bench's latency reference is unchanged. The
+       sweep has not yet been rerun on this circuit, so sampler_margin_mismatch and sampler_code
+       stay open for ss and ff in it, listed in signoff/pending. Tried and dropped on the way: two
+       unloaded stages (the second is 2.8 times slower at ss than at ff), one unloaded stage (D too
+       short, about 0.24 LSB at ff), loads of 18 fF and 36 fF (D - t_p 1.82/1.32 and 2.46/1.85 LSB
+       at ss/ff, bracketing 28 fF), 4 fF and 8 fF on CKAB (PA too late at ff), and a larger Q1B
+       alone (direction skew 0.75 against 0.81 LSB in ss sample 26).
    * - The sampling margins miss the time-step rule (halving the step must move a figure by
        under 0.05 %), after three attempts: 10 ps to 5 ps moved the smallest margin from
        0.189 LSB to 0.146 LSB (schematic core); 5 ps to 2.5 ps from 0.4025 LSB to 0.4017 LSB

@@ -74,6 +74,19 @@ XI1 OUT o VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 XI2 OUT o VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends
 
+* ring stage, a copy of gro_cell with its gating switch held on
+.subckt sampler_stage INP INN OUTP OUTN VC VDD VSS
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as gro_cell
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM0 TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+XM4 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+XM5 OUTN VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XM6 OUTP VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XM7 OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XM8 OUTP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends
+
 * gate loads of one prescaler output: two latch inputs, the Johnson feedback input and a logic pin
 .subckt sampler_qload A VDD VSS
 XL1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -83,7 +96,7 @@ XL4 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 XL5 A Y VDD VSS sampler_inv wn=0.42 wp=0.84
 .ends
 
-.subckt sampler CK P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS
+.subckt sampler CK VC P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS
 
 * reset of the delay copies, high while CK is low
 XCKR CK CKR VDD VSS sampler_inv wn=0.5 wp=1
@@ -99,19 +112,22 @@ XF3 P3 N3 CK F3 VDD VSS sampler_latch
 * because of the converter in front of the prescaler, between its limits at ss and ff.
 XCKA1 CK CKAB VDD VSS sampler_inv wn=0.5 wp=1
 XCKA2 CKAB CKA VDD VSS sampler_inv wn=1 wp=2 $ drives two latch clocks
-XQ1B Q1 Q1B VDD VSS sampler_inv wn=0.42 wp=0.84 $ minimum, on the prescaler output
-XQ2B Q2 Q2B VDD VSS sampler_inv wn=0.42 wp=0.84
+XQ1B Q1 Q1B VDD VSS sampler_inv wn=1 wp=2 $ 2.4 times minimum, so Q1B lags Q1 less
+XQ2B Q2 Q2B VDD VSS sampler_inv wn=1 wp=2
 XPA0 Q1 Q1B CKA PA0 VDD VSS sampler_latch
 XPA1 Q2 Q2B CKA PA1 VDD VSS sampler_latch
 XPB0 Q1 Q1B CKD PB0 VDD VSS sampler_latch
 XPB1 Q2 Q2B CKD PB1 VDD VSS sampler_latch
 
 * PB delay D, copies of the t_p path: the ring's converter with its output inverter, a prescaler
-* flip-flop and its output buffer, each loaded as the original, then inverters to centre D
-* between its limits. Square edges drive the converter copy. Ring-like edges shaped by poly
-* resistors made it 2.2 times slower at ss than at ff, against 1.6 times for the ring's own
-* converter and 1.8 times with square edges, because the resistors and MIM capacitors follow
-* the corner while the ring's slopes are held by Vc.
+* flip-flop and its output buffer, each loaded as the original, then a ring stage on VC. Square
+* edges drive the converter copy. Ring-like edges shaped by poly resistors made it 2.2 times
+* slower at ss than at ff, against 1.6 times for the ring's own converter and 1.8 times with
+* square edges, because the resistors and MIM capacitors follow the corner while the ring's
+* slopes are held by Vc.
+* The stage replaces four inverters, with which D - t_p ran from 1.1 LSB at ff to 2.5 LSB at ss
+* and left 0.15 LSB of slack at each end. Its output rises on the Vc load's current, so its delay
+* in LSB changes by only 1.2 times from ff to ss, and its load capacitors set D.
 XDI CK DCKB VDD VSS sampler_inv wn=0.5 wp=1
 XDP DCKB DP VDD VSS sampler_inv wn=0.5 wp=1
 XDN CK DN VDD VSS sampler_inv wn=0.5 wp=1
@@ -120,12 +136,12 @@ XDT DOUT VDD DO CKR CK VDD VSS sampler_tspc
 XDL DOUT VDD DL CKR CK VDD VSS sampler_tspc $ the prescaler's second flip-flop, as a load
 XDQ DO DQ VDD VSS sampler_inv wn=1.5 wp=3
 XDQL DQ VDD VSS sampler_qload
-XDB1 DQ D1 VDD VSS sampler_inv wn=0.42 wp=0.84 $ as Q1B
+XDB1 DQ D1 VDD VSS sampler_inv wn=1 wp=2 $ as Q1B
 XDB2 D1 D2 VDD VSS sampler_inv wn=0.5 wp=1
-XDB3 D2 D3 VDD VSS sampler_inv wn=0.5 wp=1
-XDB3L D3 D3L VDD VSS sampler_inv wn=1 wp=2 $ gate load that sets D
-XDB4 D3 D4 VDD VSS sampler_inv wn=0.5 wp=1
-XDB5 D4 D5 VDD VSS sampler_inv wn=0.5 wp=1.5
+* Like a ring stage, the copy draws its Vc load's current at all times, about 0.23 mA. Gating its
+* tail with CK would leave CKD high while idle.
+XDS D2 D1 DSP DSN VC VDD VSS sampler_stage
+XDSO DSP D5 VDD VSS sampler_inv wn=1.5 wp=3
 XDB6 D5 CKD VDD VSS sampler_inv wn=1.5 wp=4 $ a sharp edge, so the PB latches sample as promptly after CKD as the phase latches after CK
 
 * halt delay, a second TSPC copy and eleven inverters after CKD
@@ -142,9 +158,16 @@ XHB9 H8 H9 VDD VSS sampler_inv wn=0.5 wp=1
 XHB10 H9 H10 VDD VSS sampler_inv wn=0.5 wp=1
 XHB11 H10 HALT VDD VSS sampler_inv wn=1 wp=2 $ drives the logic pin
 
+* gate load on the PA clock
+XCKAL CKAB CKAL VDD VSS sampler_inv wn=0.42 wp=0.84 $ PA 0.12 LSB later at ss and 0.08 LSB at ff, for the ss mismatch samples
+
 * wire estimates
 CwCK CK VSS 10f $ wire estimate, clock spine over eight latches
 CwCKA CKA VSS 4f $ wire estimate
 CwCKD CKD VSS 4f $ wire estimate
 CwDOUT DOUT VSS 2f $ wire estimate, as on DTS0
+
+* stage loads, about 28 fF of MIM each (16 % more at high C, 16 % less at low C)
+XCDSP DSP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ sets D
+XCDSN DSN VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ balances the stage
 .ends

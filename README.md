@@ -17,7 +17,7 @@ class-AB unity buffer.
             [gro_core: 4 x gro_cell + 4 x phase_out]             |
              ring nodes P0/N0 .. P3/N3    DTS0 ---> [prescaler] --+--> Q1, Q2
                         |                                         |
-                        +--> [sampler: 4 phase latches, PA and PB latches, delay D, halt delay]
+                        +--> [sampler: 4 phase latches, PA and PB latches, delay D on VC, halt delay]
                                   |  F[3:0], PA[1:0], PB[1:0], HALT
                                   v
  WIN, CLK, RST_N, EN --> [didring_ctrl, SystemVerilog] <-- Q1
