@@ -245,6 +245,13 @@ Start and stop
        asserted it.
      - The diode's threshold sat too close to the supply.
      - A short-L standard PMOS diode and a smaller capacitor.
+   * - The latency residue reached 0.47 LSB at ss against its 0.5 LSB limit (0.29 LSB at tt).
+     - The CK path's replica of gro_core's EN drivers still had the sizes of the first EN
+       drivers (6, 18, 36 and 6 um) after gro_core's own grew to 1, 56, 48 and 1 um, so the two
+       paths no longer matched by construction.
+     - The replica is gro_core's EN drivers with every width times three, as CK carries about
+       three times ENI's load. The residue is -0.06, -0.11 and -0.05 LSB at tt, ss and ff
+       (``signoff sim signoff/didring.toml start_stop`` on the sampler with its new PB delay).
 
 Control logic
 -------------

@@ -111,10 +111,10 @@ XLAC qcb enlc VDD VSS start_stop_inv wn=1 wp=2 $ dummy of the ENL buffer
 * Replica of gro_core's EN drivers, every width times three. CK carries about three times
 * ENI's load: four latch clocks (8 um NMOS, 7.4 um PMOS), the clock inverters and D-path pins
 * (about 6 um) and 10 fF of wire, against stage 1's 4 um gating switch and 4 fF on ENI.
-XRE1 renb cke VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XRE2 renb cke VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
-XRE3 CK renb VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps=72.58 pd=72.58
-XRE4 CK renb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRE1 renb cke VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XRE2 renb cke VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.15 as=48.72 ad=48.72 ps=336.58 pd=336.58
+XRE3 CK renb VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 as=41.76 ad=41.76 ps=288.58 pd=288.58
+XRE4 CK renb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * loads of ENB in gro_core, the two hold switches, times three
 XRL1 VSS renb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
