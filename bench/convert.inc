@@ -2,10 +2,15 @@
 *
 * A deck includes bench/vc_search.inc, spice/didring.sp, bench/vc_line.inc and
 * bench/logic_io.inc, then sets with .param the times of three windows (t_winK,
-* t_detK, t_intK for K = 1 to 3) and in its own .control block the variables windows and tstop,
-* and then includes this file. The later windows may lie past tstop. Keep tstop off the CLK
-* edges (2 ns and 6 ns plus multiples of 8 ns): a source edge that starts exactly at the end of
-* the run stops ngspice with a time step too small.
+* t_detK, t_intK for K = 1 to 3) and in its own .control block the variables windows, tstop and
+* max_step, and then includes this file. The later windows may lie past tstop. Keep tstop off the
+* CLK edges (2 ns and 6 ns plus multiples of 8 ns): a source edge that starts exactly at the end
+* of the run stops ngspice with a time step too small.
+* The decks use a 5.3 ps maximum step, which does not divide the bridges' 100 ps or the logic's
+* 200 ps. With 5 ps the readout's logic outputs changed exactly on an accepted time point, and
+* where neighbouring times in double precision lie further apart than ngspice's smallest step
+* (1e-11 of the maximum step; past 238 ns at 5 ps, past 119 ns at 2.5 ps) the run stopped there
+* with a time step too small.
 * The ring count runs from EN at gro_core (xdut.en rising) to the sample clock at the latches
 * (xdut.ck rising).
 
@@ -31,7 +36,7 @@ set num_threads=1
 save v(vdd) v(xdut.en) v(win) v(det) v(valid) v(ovf) v(nohit) v(xdut.ck) i(VDD)
 + v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
-tran 5p $tstop
+tran 5p $tstop 0 $max_step
 meas tran supply find v(vdd) at=5n
 let half = supply/2
 echo "vdd = $&supply" > convert_figures.txt

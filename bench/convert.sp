@@ -20,6 +20,7 @@ didring conversion across coarse boundaries
 .control
 set windows = 3
 set tstop = 171n
+set max_step = 5.3p
 .endc
 
 .include bench/convert.inc

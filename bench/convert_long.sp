@@ -18,6 +18,7 @@ didring conversion near full scale
 .control
 set windows = 1
 set tstop = 207n
+set max_step = 5.3p
 .endc
 
 .include bench/convert.inc

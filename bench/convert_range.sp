@@ -18,6 +18,7 @@ didring conversion across the middle of the range
 .control
 set windows = 2
 set tstop = 287n
+set max_step = 5.3p
 .endc
 
 .include bench/convert.inc

@@ -70,5 +70,22 @@ on the drawn and extracted gro_core, with the other blocks as schematics.
      - ss_lowrc
      - met at all four (0.131 LSB to 0.468 LSB)
 
+The whole circuit was run at the crossed corners too, on commit 1f6e5ed (before the PB delay
+took its ring stage on VC and the CK replica its present sizes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row)
+     - Corners
+     - Result
+   * - convert (conversion, latency_match, active_power)
+     - ss_hv, ff_lv, ss_lowrc, ff_highrc
+     - met at all four: every code within 1 LSB of its ring steps, code minus interval 0 LSB
+       except -1 LSB for two windows at ss_lowrc, power 3.05 mW to 4.97 mW (ff_highrc)
+   * - sequence (sequence_cases)
+     - ss_hv, ff_lv
+     - met at both: 0 wrong or unflagged results of 5
+
 Nothing failed at the crossed corners. The prescaler has no bench of its own and was exercised
-through the sampler bench, and the whole-circuit benches were not run at these corners.
+through the sampler bench. The sequence bench was not run at ss_lowrc and ff_highrc.

@@ -133,7 +133,8 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - The convert bench at tt, ss and ff in sign-off, which failed this way at tt before the
        change. make convert ran convert and convert_long (9.3 ns to 125.4 ns) at tt, ss and ff
        without a stop, recorded in doc/convert.rst, but its convert_range bench stopped with a
-       time step too small during a readout at every corner; listed in signoff/pending.
+       time step too small during a readout at every corner. Since then it runs with a 5.3 ps
+       maximum step (doc/failures.rst) but is not yet recorded; listed in signoff/pending.
    * - S6
      - serious
      - Sign-off runs mismatch at tt only, and one ss sample put the buffer's input gm spread at

@@ -330,11 +330,27 @@ Testbenches
        step too small at 282.3 ns at tt, ss and ff, 24.6 ns after its second stop, during the
        readout; the trouble node named was inside vc_buffer. Its first run, on a loaded
        machine, had passed the bench's 60-minute limit instead.
-     - Not found yet. The time is the same at every corner, so it is tied to a source or logic
-       breakpoint rather than to the circuit's own timing, as in the failures at CLK edges
-       above.
-     - None yet; the bench's limit is 240 minutes, and the record lists the three runs as
-       without result.
+     - The readout's logic outputs change exactly on an accepted time point: the input bridge
+       posts CLK at the 5 ps step where it sees the crossing, and the bridges' 100 ps and the
+       logic's 200 ps are whole steps. The step out of that point was cut to ngspice's smallest
+       step, 1e-11 of the maximum step or 5e-23 s, and failed there (last step 6.25e-24 s).
+       The first readout, at 138.3 ns, met the same coincidence and passed. From 2^-22 s
+       (238.4 ns) on, neighbouring times in double precision lie 5.29e-23 s apart, more than the
+       smallest step, and both readouts run there at 5 ps failed: convert's 9.3 ns window moved
+       160 ns later stopped the same way at 242.3 ns. The sequence bench, whose 10 ps step gives
+       a smallest step of 1e-22 s, reads out up to 320 ns without a stop. A 5.25 ps step, whose
+       smallest step is still under the spacing, also passed: the outputs then change inside a
+       step, which ngspice cuts to meet them. So the stop needs both the coincidence and a
+       smallest step under the spacing; how ngspice then fails inside the step was not traced.
+       The named node, the source of MQK in vc_buffer, was the same in both failures, and
+       nothing in the buffer moves at that instant.
+     - convert.inc takes the maximum step from the deck, and convert, convert_long and
+       convert_range use 5.3 ps, which removes both conditions (smallest step 5.3e-23 s, and
+       100 ps is not a whole number of steps). The step bench read 124.973 ps at 5 ps and
+       124.975 ps at 5.3 ps. convert_range then gave codes 514 and 805 at tt, 513 and 804 at
+       ss, 514 and 806 at ff for 514 LSB and 805 LSB. The halving run of convert at 2.5 ps had
+       stopped the same way at 122.3 ns (past 2^-23 s the spacing is 2.65e-23 s, over the
+       2.5e-23 s smallest step), so the halving pair is now 5.3 ps and 2.65 ps.
    * - The full-scale conversion gave no value in a sign-off run.
      - With the extracted core and a 5 ps step it takes about 24 CPU-minutes, and on a loaded
        machine it passed the bench's 30-minute limit.

@@ -55,11 +55,17 @@ step halved, and runs both.
        which is the solver's scatter on a latch decision rather than a trend; 0.05 % of a
        0.4 LSB margin is 0.025 ps. The bench stays at 10 ps (364 CPU-seconds, 0.0048 LSB from
        the 2.5 ps figure); listed in signoff/pending
-   * - whole-circuit conversion (convert, convert_long, sequence)
-     - 5 ps (sequence 10 ps)
-     - not run yet; the codes are integers and the ring period inside them is the step bench's
-     - none
-     - listed in signoff/pending
+   * - whole-circuit conversion (convert, convert_long, convert_range, sequence)
+     - 5.3 ps (sequence 10 ps)
+     - the codes are integers and the ring period inside them is the step bench's, which read a
+       mean step of 124.975 ps at 5.3 ps against 124.973 ps at 5 ps and at 2.65 ps (0.002 %).
+       A first halving run of convert, at 5 ps and 2.5 ps, gave the same codes and power at
+       5 ps (1354 CPU-seconds), but the 2.5 ps run stopped with a time step too small at
+       122.3 ns, during a readout (doc/failures.rst)
+     - the step bench: copies of its deck on commit 1f6e5ed with the maximum step at 5.3 ps and
+       2.65 ps (Vc search at 5 ps and 2.5 ps), extracted core, tt; convert:
+       ``sh scripts/halve_step convert tt`` on commit 1f6e5ed
+     - not yet shown on a whole-circuit bench; listed in signoff/pending
    * - supply step (supply_step)
      - 5 ps
      - full-scale code error 2.796 LSB and 2.797 LSB for a 2 mV step at tt (0.036 %); ring period

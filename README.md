@@ -91,7 +91,9 @@ sampling margin short of its 0.5 LSB window (by 0.18 LSB at worst), and 9 ss sam
 2 LSB from the ring steps (doc/failures.rst); the dnl sweep has not been run to the end.
 `make convert` (doc/convert.rst) has recorded convert and convert_long at tt, ss and ff on commit
 d6a4709, every code within 1 LSB of its interval; its convert_range bench stopped with a time
-step too small during a readout at every corner (doc/failures.rst).
+step too small during a readout at every corner. With the whole-circuit benches at a 5.3 ps
+maximum step it has since converted at tt, ss and ff in design runs, every code within 1 LSB of
+its interval (doc/failures.rst).
 
 | bench | runs | CPU s per run, largest | CPU s, all runs |
 |---|---|---|---|
