@@ -145,7 +145,8 @@ bench, row or test that covers the finding in this tree, or says that the part i
        is now 16 times the area, and the bench takes each pair's differential transconductance
        rather than one device's (doc/failures.rst).
      - buffer_gm_spread and buffer_phase_margin_mismatch in sign-off (tt samples), and the sweep
-       in doc/mismatch.rst.
+       in doc/mismatch.rst: buffer_track, buffer_loop and dnl met at tt, ss and ff; the sampler
+       sweep is to be run again on the new PB delay (listed in signoff/pending).
    * - S7
      - serious
      - Matching CK to EN leaves the latch's sampling delay against the ring's first-transition

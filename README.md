@@ -85,10 +85,11 @@ vc_buffer (caught by the phase margin row), a power-on clear that never asserts 
 power_on_clear) and, in the drawn core, a via left out of the decap's return (caught by LVS).
 
 `make mismatch` (doc/mismatch.rst) has recorded buffer_track and buffer_loop over 100 samples a
-corner at tt, ss and ff on commit 108f404, with every row met. Its sampler sweep was stopped
-unfinished: the 30 tt samples met every row, but 5 of 13 ff samples and 2 of 17 ss samples held a
-sampling margin short of its 0.5 LSB window (by 0.18 LSB at worst), and 9 ss samples decoded a code
-2 LSB from the ring steps (doc/failures.rst); the dnl sweep has not been run to the end.
+corner at tt, ss and ff on commit 108f404, and dnl over 30 samples a corner on commit 1f6e5ed,
+with every row met (largest DNL 0.559 LSB, at ss). Its sampler sweep has to be run again: on the
+old PB delay 7 of the 60 samples run held a sampling margin short of its 0.5 LSB window, and with
+the ring stage on VC in the PB delay those seven meet every margin, though one ss sample decodes
+a code 2 LSB from the ring steps (doc/failures.rst).
 `make convert` (doc/convert.rst) has recorded convert and convert_long at tt, ss and ff on commit
 d6a4709, every code within 1 LSB of its interval; its convert_range bench stopped with a time
 step too small during a readout at every corner. With the whole-circuit benches at a 5.3 ps
