@@ -6,13 +6,17 @@ start_stop power-on clear bench
 * only the power-on clear can reset the flip-flops. A conversion follows each ramp to show that
 * the clear has let go (WIN rises, DET rises, WIN falls, HALT and CLR stay low), and RST_N then
 * falls in mid-conversion and must clear EN and CK.
+* CK is read 1.4 ns after WIN falls, past the stop path's latency, which matches the start path's
+* (up to 0.6 ns at ss). EN and CK are read 5 ns after RST_N falls: the CK replica lets CK go
+* through its small hold-release device, as gro_core lets ENI go, and the next window is at least
+* four CLK cycles away.
 .param ramp = 10u
 .param t_edge = 50p
 .param t_settle = 200n
 .param t_win = {ramp+t_settle}
 .param t_det = {t_win+1n}
 .param t_stop = {t_win+3n}
-.param t_reset = {t_stop+0.5n}
+.param t_reset = {t_stop+1.5n}
 
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
@@ -49,11 +53,11 @@ echo "" > power_on.txt
 * slow ramp, 10e-6 s
 alterparam ramp = 10e-6
 reset
-let stop_time = 10e-6 + 206e-9
+let stop_time = 10e-6 + 210e-9
 let idle_time = 10e-6 + 199e-9
 let run_time = 10e-6 + 202e-9
-let stopped_time = 10e-6 + 203.4e-9
-let reset_time = 10e-6 + 205e-9
+let stopped_time = 10e-6 + 204.4e-9
+let reset_time = 10e-6 + 209.5e-9
 set stop_time = "$&stop_time"
 set idle_time = "$&idle_time"
 set run_time = "$&run_time"
@@ -84,11 +88,11 @@ echo "slow_release_v = $&release" >> power_on.txt
 * fast ramp, 20e-9 s
 alterparam ramp = 20e-9
 reset
-let stop_time = 20e-9 + 206e-9
+let stop_time = 20e-9 + 210e-9
 let idle_time = 20e-9 + 199e-9
 let run_time = 20e-9 + 202e-9
-let stopped_time = 20e-9 + 203.4e-9
-let reset_time = 20e-9 + 205e-9
+let stopped_time = 20e-9 + 204.4e-9
+let reset_time = 20e-9 + 209.5e-9
 set stop_time = "$&stop_time"
 set idle_time = "$&idle_time"
 set run_time = "$&run_time"

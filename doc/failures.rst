@@ -252,6 +252,15 @@ Start and stop
      - The replica is gro_core's EN drivers with every width times three, as CK carries about
        three times ENI's load. The residue is -0.06, -0.11 and -0.05 LSB at tt, ss and ff
        (``signoff sim signoff/didring.toml start_stop`` on the sampler with its new PB delay).
+   * - With the CK replica at gro_core's sizes, power_on_clear failed at tt, ss and ff: at ss CK
+       had not yet risen 0.4 ns after WIN fell, and at tt it was still at 1.18 V 1.5 ns after
+       RST_N fell.
+     - The bench read CK sooner than the stop path's latency, which now matches the start path's
+       (0.58 ns at ss), and the replica lets CK go through its 3 um hold-release device, as
+       gro_core's 1 um device lets ENI go.
+     - The bench reads CK 1.4 ns after WIN falls and EN and CK 5 ns after RST_N falls, well
+       inside the four CLK cycles before the next window; 0 failures at tt, ss and ff, and the
+       planted clear fault still gives 3 failures at every corner.
 
 Control logic
 -------------
