@@ -135,13 +135,10 @@ same stage-0 sign, so the prescaler sample stays matched to it, and BAD_PHASE is
 Performance
 -----------
 
-The figures below are from the sign-off run of commit 7acf303 (``signoff run
-signoff/didring.toml``), at the corner's searched Vc, except the buffer phase margin, which is from
-the sign-off step of ``.ci/run`` on commit d6e7d33, after the buffer's steering mirror was enlarged
-(commit 108f404). That run repeated the other figures of this table to the digits shown. gro_core is the drawn core, extracted with
-capacitance only; the buffer, start_stop, prescaler and sampler are schematics with estimated wire
-loads. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C,
-low R and C).
+The figures below are from the sign-off step of ``.ci/run`` on commit 23b401a, at the corner's
+searched Vc. gro_core is the drawn core, extracted with capacitance only; the buffer, start_stop,
+prescaler and sampler are schematics with estimated wire loads. The corners are tt (1.80 V, 27 C),
+ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +168,12 @@ low R and C).
      - 67.0
      - 61.5
    * - Active power of the IP while converting (mW)
-     - 3.98
-     - 3.01
-     - 5.08
+     - 4.48
+     - 3.45
+     - 5.62
    * - Code minus the DET-to-WIN interval, windows of 9.3 ns, 2.6 ns and 0.3 ns (LSB)
      - 0, 0, 0
-     - -1, 0, -1
+     - 0, 0, 0
      - 0, 0, 0
    * - Code error of a full-scale conversion per mV of a supply step (LSB/mV)
      - 1.40
@@ -187,8 +184,8 @@ low R and C).
      - -0.172
      - -0.136
    * - Smallest sampling margin against its bound (LSB)
-     - 0.41
-     - 0.24
+     - 0.40
+     - 0.72
      - 0.15
 
 The code is the interval truncated to whole LSB: a 0.3 ns window reads 2 at tt. The worst code

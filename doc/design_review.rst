@@ -133,8 +133,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
      - The convert bench at tt, ss and ff in sign-off, which failed this way at tt before the
        change. make convert ran convert and convert_long (9.3 ns to 125.4 ns) at tt, ss and ff
        without a stop, recorded in doc/convert.rst, but its convert_range bench stopped with a
-       time step too small during a readout at every corner. Since then it runs with a 5.3 ps
-       maximum step (doc/failures.rst) but is not yet recorded; listed in signoff/pending.
+       time step too small during a readout at every corner. With the whole-circuit benches at
+       a 5.3 ps maximum step (doc/failures.rst) make convert ran all three benches at tt, ss
+       and ff on commit 23b401a, recorded in doc/convert.rst.
    * - S6
      - serious
      - Sign-off runs mismatch at tt only, and one ss sample put the buffer's input gm spread at

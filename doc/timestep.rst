@@ -57,15 +57,14 @@ step halved, and runs both.
        the 2.5 ps figure); listed in signoff/pending
    * - whole-circuit conversion (convert, convert_long, convert_range, sequence)
      - 5.3 ps (sequence 10 ps)
-     - the codes are integers and the ring period inside them is the step bench's, which read a
-       mean step of 124.975 ps at 5.3 ps against 124.973 ps at 5 ps and at 2.65 ps (0.002 %).
-       A first halving run of convert, at 5 ps and 2.5 ps, gave the same codes and power at
-       5 ps (1354 CPU-seconds), but the 2.5 ps run stopped with a time step too small at
-       122.3 ns, during a readout (doc/failures.rst)
-     - the step bench: copies of its deck on commit 1f6e5ed with the maximum step at 5.3 ps and
-       2.65 ps (Vc search at 5 ps and 2.5 ps), extracted core, tt; convert:
-       ``sh scripts/halve_step convert tt`` on commit 1f6e5ed
-     - not yet shown on a whole-circuit bench; listed in signoff/pending
+     - ring period over convert's 9.3 ns window 0.999688 ns and 0.999676 ns at tt (0.0012 %);
+       the same codes, code errors and latency offsets; power 4.481 mW and 4.478 mW. A first
+       halving run at 5 ps and 2.5 ps stopped at 2.5 ps with a time step too small during a
+       readout (doc/failures.rst). The sequence bench's figure is a count of wrong results
+     - ``sh scripts/halve_step convert tt`` on commit 2bd38a3 (5.3 ps and 2.65 ps, Vc search at
+       5 ps and 2.5 ps), extracted core, 1099 and 1773 CPU-seconds on a loaded machine; the
+       period from the runs' own stage-0 crossings
+     - met
    * - supply step (supply_step)
      - 5 ps
      - full-scale code error 2.796 LSB and 2.797 LSB for a 2 mV step at tt (0.036 %); ring period

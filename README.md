@@ -39,7 +39,7 @@ event, so no boundary between the three fields can cause a large error.
 
 ## Results
 
-The figures below come from the sign-off step of `.ci/run` in a fresh clone of commit d6e7d33 with
+The figures below come from the sign-off step of `.ci/run` in a fresh clone of commit 23b401a with
 an empty home folder, on 8 cores (2026-12-21), unless a row names another run. gro_core is drawn by
 `layout/gro_core.py` and every bench simulates its extracted netlist (capacitance only); vc_buffer,
 start_stop, prescaler and sampler are schematics with estimated wire loads. Every block is
@@ -50,18 +50,19 @@ tt, ss and ff. `python3 scripts/results_table.py` prints the sign-off tables fro
 | row | limit | result | where |
 |---|---|---|---|
 | mean fine step | 125 ps within 3% | 124.90 ps to 124.99 ps | tt, ss, ff, extracted core, Vc through the buffer |
-| fine DNL | 0.6 LSB | 0.263 LSB worst | tt, 16 mismatch samples, extracted core |
+| fine DNL | 0.6 LSB | 0.263 LSB worst at tt (16 samples); 0.559 LSB in 90 mismatch samples | extracted core; the 90 samples (30 at each of tt, ss, ff, worst at ss) from `make mismatch` on commit 1f6e5ed |
 | first period after gate-on | within 3% | 1.50% worst | ss (tt 0.20%, ff 1.31%), extracted core |
 | buffer phase margin | 55 deg or more | 61.5 deg worst; 60.4 deg in 300 mismatch samples | ff; the samples from `make mismatch` (doc/mismatch.rst) |
 | buffer tracking error | 8 mV | 5.46 mV worst; 6.44 mV in 300 mismatch samples | tt, 30 samples; the 300 from `make mismatch` |
 | buffer input gm spread (own row) | 15% | 8.84% worst; 11.1% in 300 mismatch samples | tt, 30 samples; the 300 from `make mismatch` |
-| active power | 6 mW | 3.98 mW | tt |
+| active power | 6 mW | 4.48 mW | tt |
 | conversion, 9.3 ns, 2.6 ns and 0.3 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
-| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB against ring steps; code 1003 for 1003 LSB at tt and ff, 1002 at ss | tt in sign-off; ss and ff from `make convert` on commit d6a4709, before the buffer's mirror change (doc/convert.rst) |
-| start and stop latency match (own row) | 1 LSB | 0 LSB at tt and ff, -1 LSB at ss | code minus the DET-to-WIN interval |
-| latency residue (own row) | 0.5 LSB | 0.47 LSB worst | ss (tt 0.29, ff 0.13, two mismatch samples 0.32 and 0.30) |
-| sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.41, ss 0.24, two tt mismatch samples 0.35 and 0.38); not met in 7 ss and ff mismatch samples of the unfinished sweep, see below |
+| conversion near full scale (125.4 ns) | 1 LSB | 1 LSB against ring steps; code 1003 for 1003 LSB | tt in sign-off; tt, ss and ff from `make convert` (doc/convert.rst) |
+| start and stop latency match (own row) | 1 LSB | 0 LSB at tt, ss and ff | code minus the DET-to-WIN interval |
+| latency residue (own row) | 0.5 LSB | -0.11 LSB worst | ss (tt -0.06, ff -0.05, two mismatch samples -0.09 and -0.06) |
+| sampling margins (own row) | 0 LSB slack | 0.15 LSB worst | ff (tt 0.40, ss 0.72, two tt mismatch samples 0.50 and 0.51) |
 | supply step (own row) | 2.5 LSB/mV | 1.50 LSB/mV worst | ss, full-scale code error per mV of a VDD step |
+| power-on clear (own row) | 0 failures | 0 | tt, ss, ff, design runs on commit b9a47eb (see below) |
 | wrong or unflagged results over the sequence cases (own row) | 0 | 0 | tt, ss, ff |
 | INL on the model, model agreement | 1.5 LSB, 2% | not built | |
 | logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
@@ -71,14 +72,18 @@ EN to the sample clock (the conversion row holds the second to 1 LSB, latency_ma
 
 | window | interval | tt: code, code - interval, code - steps | ss | ff |
 |---|---|---|---|---|
-| 1 | 9.3 ns (74 LSB) | 74, 0, +1 | 73, -1, 0 | 74, 0, +1 |
-| 2 | 2.6 ns (20 LSB) | 20, 0, 0 | 20, 0, +1 | 20, 0, 0 |
-| 3 | 0.3 ns (2 LSB) | 2, 0, +1 | 1, -1, 0 | 2, 0, +1 |
+| 1 | 9.3 ns (74 LSB) | 74, 0, +1 | 74, 0, +1 | 74, 0, 0 |
+| 2 | 2.6 ns (20 LSB) | 20, 0, 0 | 20, 0, 0 | 20, 0, 0 |
+| 3 | 0.3 ns (2 LSB) | 2, 0, +1 | 2, 0, +1 | 2, 0, +1 |
 
-That run of `.ci/run` ended SIGNOFF OPEN for didring (21 of 32 rows met; the other 11 are the
-model, logic and flow rows, listed as not built) and SIGNOFF PASS for gro_core, and both planted
-faults of didring and the layout fault of gro_core were caught. It shared the machine with the
-mismatch sweep below, so its wall time (spec step 95 minutes) and the CPU times are upper bounds.
+In that run of `.ci/run` gro_core ended SIGNOFF PASS with its layout fault caught, and didring met
+20 of its 32 rows. 11 of the others are the model, logic and flow rows, listed as not built. The
+twelfth was power_on_clear, which failed at every corner because the power-on bench read CK
+sooner than the stop path's latency, which then had just been matched to the start path's. The
+bench now reads CK later (doc/failures.rst), and on commit b9a47eb it gives 0 failures at tt, ss
+and ff, while the planted clear fault still gives 3. A whole `.ci/run` of that commit had not
+finished when these figures were written. The run shared the machine with `make convert` and a
+time-step halving run, so its wall time (spec step 65 minutes) and the CPU times are upper bounds.
 Everything that is not met or not built is listed in `signoff/pending` with its reason, and `make
 test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its size in
 vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
@@ -90,31 +95,30 @@ with every row met (largest DNL 0.559 LSB, at ss). Its sampler sweep has to be r
 old PB delay 7 of the 60 samples run held a sampling margin short of its 0.5 LSB window, and with
 the ring stage on VC in the PB delay those seven meet every margin, though one ss sample decodes
 a code 2 LSB from the ring steps (doc/failures.rst).
-`make convert` (doc/convert.rst) has recorded convert and convert_long at tt, ss and ff on commit
-d6a4709, every code within 1 LSB of its interval; its convert_range bench stopped with a time
-step too small during a readout at every corner. With the whole-circuit benches at a 5.3 ps
-maximum step it has since converted at tt, ss and ff in design runs, every code within 1 LSB of
-its interval (doc/failures.rst).
+`make convert` (doc/convert.rst) has recorded convert, convert_long and convert_range at tt, ss and
+ff on commit 23b401a: intervals of 0.3 ns to 125.4 ns, every code within 1 LSB of its DET-to-WIN
+interval and of the ring's own steps (17 of 18 codes equal to the interval, 806 for 805 LSB at
+ff).
 
 | bench | runs | CPU s per run, largest | CPU s, all runs |
 |---|---|---|---|
-| bias_start | 3 | 17 | 48 |
-| buffer_loop | 7 | 24 | 144 |
-| buffer_track | 33 | 9 | 215 |
-| convert | 3 | 1575 | 4470 |
-| convert_long | 1 | 1748 | 1748 |
-| dnl | 16 | 350 | 5284 |
-| gate_on | 3 | 221 | 629 |
-| power_on | 3 | 16 | 41 |
-| sampler | 5 | 394 | 1909 |
-| sequence | 3 | 1594 | 4409 |
-| start_stop | 5 | 609 | 2847 |
-| step | 3 | 288 | 862 |
-| supply_step | 3 | 503 | 1466 |
+| bias_start | 3 | 13 | 33 |
+| buffer_loop | 7 | 23 | 131 |
+| buffer_track | 33 | 8 | 208 |
+| convert | 3 | 1093 | 3120 |
+| convert_long | 1 | 1256 | 1256 |
+| dnl | 16 | 310 | 4679 |
+| gate_on | 3 | 205 | 602 |
+| power_on | 3 | 12 | 33 |
+| sampler | 5 | 290 | 1279 |
+| sequence | 3 | 1087 | 3148 |
+| start_stop | 5 | 431 | 2112 |
+| step | 3 | 267 | 794 |
+| supply_step | 3 | 420 | 1199 |
 
-The whole of didring's sign-off takes about 24 000 CPU-seconds (400 CPU-minutes) as read in that
+The whole of didring's sign-off takes about 18 600 CPU-seconds (310 CPU-minutes) as read in that
 loaded run, against a plan of 160 CPU-minutes for all of CI; the whole-circuit benches (convert,
-convert_long, sequence) take 45 % of it.
+convert_long, sequence) take 40 % of it, and the whole `.ci/run` took 69 minutes of wall time.
 
 ## Set-up and use
 
