@@ -1,10 +1,37 @@
 # Layout of gro_core
+import math
 import sys
 
 import klayout.db as db
 
 # Return plate of the Vc decap, "VSS" or "VDD"
 DECAP_RETURN = "VSS"
+
+# Device sizes as in the schematics: total width, fingers, length in um
+SIZES = {
+    # gro_cell
+    "pair": (2.0, 2, 0.15),               # XM1, XM2
+    "switch": (4.0, 4, 0.15),             # XM0
+    "cross": (0.6, 1, 0.15),              # XM3, XM4
+    "load": (3.5, 2, 0.35),               # XM5, XM6, low Vt
+    "triode": (0.42, 1, 1.0),             # XM7, XM8
+    # phase_out
+    "clamp_input": (2.0, 2, 0.15),        # XLP1, XLN1
+    "clamp_switch": (4.0, 4, 0.15),       # XLP2, XLN2
+    "clamp_strength": (1.0, 1, 0.15),     # XLN3
+    "converter_n": (1.0, 1, 0.15),        # XDA, XDC
+    "converter_p": (1.0, 1, 0.15),        # XDB, XDD
+    "inverter_n": (0.5, 1, 0.15),         # XI2
+    "inverter_p": (1.0, 1, 0.15),         # XI1
+    # gro_core
+    "dts_load_n": (5.84, 4, 0.15),        # XL1N to XL3N
+    "dts_load_p": (4.0, 4, 0.15),         # XL1P to XL3P
+    "driver_first_n": (56.0, 14, 0.15),   # XE2
+    "driver_first_p": (1.0, 2, 0.15),     # XE1
+    "driver_second_p": (48.0, 12, 0.15),  # XE3
+    "driver_second_n": (1.0, 2, 0.15),    # XE4
+    "decap": (22.2, 4, 22.2),             # XCV1 to XCV4
+}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -22,8 +49,14 @@ SLOT = 0.50          # pitch of the straps beside a band
 TRACK = 0.50         # pitch of the vertical met2 tracks
 STRIP_GAP = 0.45     # diffusion gap between strips of one band
 CELL_MARGIN = 0.45   # from a cell's edge to its outermost diffusion or track
-CHANNEL_PITCH = 1.4
-MIM_SIDE = 22.2
+CHANNEL_PITCH = 1.0  # pitch of the met3 tracks between the rows
+CHANNEL_TRACKS = 13
+
+SUPPLIES = ("VSS", "VDD")
+RING = ["P0", "N0", "P1", "N1", "P2", "N2", "P3", "N3"]
+
+# Ring connections in the channel's pairs of tracks, counted from the lower row
+CHANNEL_ORDER = [1, 0, 2, 3]
 
 
 def snap(value):
@@ -40,20 +73,22 @@ class Drawing:
         self.label_layer = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
         self.pin_layer = {name: self.layout.layer(*spec) for name, spec in PINS.items()}
         self.gate_count = 0
+        self.frame = db.DTrans()
 
     def box(self, layer, x1, y1, x2, y2):
         left, right = sorted((snap(x1), snap(x2)))
         bottom, top = sorted((snap(y1), snap(y2)))
         self.top.shapes(self.layer[layer]).insert(
-            db.DBox(left, bottom, right, top))
+            db.DBox(left, bottom, right, top).transformed(self.frame))
 
     def square(self, layer, x, y, size):
         x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, x1, y1, x2, y2, name):
-        self.top.shapes(self.pin_layer[layer]).insert(db.DBox(x1, y1, x2, y2))
-        text = db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        pin = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)).transformed(self.frame)
+        self.top.shapes(self.pin_layer[layer]).insert(pin)
+        text = db.DText(name, db.DTrans(pin.center().x, pin.center().y))
         self.top.shapes(self.label_layer[layer]).insert(text)
 
     def strap(self, xs, y):
@@ -106,9 +141,21 @@ class Strip:
     def gate_x(self, i):
         return (i + 1) * REGION + i * self.length + self.length / 2
 
-    def mapped(self, nets):
-        return Strip([nets.get(n, n) for n in self.regions],
-                     [nets.get(n, n) for n in self.gates], self.width, self.length)
+
+def fingers(outer, inner, gate, size):
+    """One device as a strip of fingers, outer regions at both ends for an even count."""
+    width, count, length = SIZES[size]
+    regions = [outer if i % 2 == 0 else inner for i in range(count + 1)]
+    return Strip(regions, [gate] * count, width / count, length)
+
+
+def halves(common, left, right, gates, size):
+    """Two devices as mirror images either side of the axis, common regions innermost."""
+    width, count, length = SIZES[size]
+    regions = [common if (count - i) % 2 == 0 else left for i in range(count + 1)]
+    mirror = [common if i % 2 == 0 else right for i in range(count + 1)]
+    return [Strip(regions, [gates[0]] * count, width / count, length),
+            Strip(mirror, [gates[1]] * count, width / count, length)]
 
 
 class Band:
@@ -123,106 +170,130 @@ class Band:
         return sum(s.extent for s in self.strips) + STRIP_GAP * (len(self.strips) - 1)
 
 
-def pack(spans, gap=0.35):
-    """Assign (net, left, right) spans to slots, left edge first, nets never sharing room."""
-    slots = []
-    placed = {}
-    for net, left, right in sorted(spans, key=lambda s: s[1]):
-        for index, end in enumerate(slots):
-            if end + gap <= left:
-                slots[index] = right
-                placed[(net, left)] = index
+def pack(spans, partner, gap=0.35):
+    """Assign (key, left, right) spans to slots, left edge first, a span's mirror in its slot."""
+    by_key = {key: (left, right) for key, left, right in spans}
+    slots, placed = [], {}
+
+    def fits(used, left, right):
+        return all(right + gap <= low or high + gap <= left for low, high in used)
+
+    for key, left, right in sorted(spans, key=lambda s: (s[1], s[0])):
+        if key in placed:
+            continue
+        unit = [key]
+        other = partner.get(key)
+        if other in by_key and other != key and other not in placed:
+            low, high = by_key[other]
+            if right + gap <= low or high + gap <= left:
+                unit.append(other)
+        for index, used in enumerate(slots + [[]]):
+            if all(fits(used, *by_key[k]) for k in unit):
+                if index == len(slots):
+                    slots.append([])
+                slots[index] += [by_key[k] for k in unit]
+                placed.update({k: index for k in unit})
                 break
-        else:
-            slots.append(right)
-            placed[(net, left)] = len(slots) - 1
     return placed, len(slots)
 
 
 class Column:
-    """One cell of the row: bands stacked over the VSS rail, tracks in met2, straps in met1."""
+    """One cell of a row: bands over the VSS rail, tracks in met2, straps in met1."""
 
-    def __init__(self, name, n_bands, p_bands, tracks, nets=None, dummy=False):
+    def __init__(self, name, cell, nets=None, dummy=False):
+        n_bands, p_bands, slots, mirror = cell
         self.name = name
-        nets = nets or {}
+        self.nets = dict(nets or {})
         if dummy:
-            self.n_bands = [Band(b.kind, [self._tie(s, "VSS") for s in b.strips]) for b in n_bands]
-            self.p_bands = [Band(b.kind, [self._tie(s, "VDD") for s in b.strips]) for b in p_bands]
-            tracks = ["VSS", "VDD"]
-        else:
-            self.n_bands = [Band(b.kind, [s.mapped(nets) for s in b.strips]) for b in n_bands]
-            self.p_bands = [Band(b.kind, [s.mapped(nets) for s in b.strips]) for b in p_bands]
-            tracks = [nets.get(t, t) for t in tracks]
-        # A net mapped onto another keeps an empty slot, so that every copy has the same tracks
-        self.track_names = []
-        for net in tracks:
-            self.track_names.append(None if net in self.track_names else net)
-        extents = [b.extent for b in self.n_bands + self.p_bands]
-        extents.append((len(self.track_names) - 1) * TRACK + 0.32)
-        self.width = round((max(extents) + 2 * CELL_MARGIN) / 0.05 + 0.499) * 0.05
+            n_bands = [Band(b.kind, [self._tie(s, "VSS") for s in b.strips]) for b in n_bands]
+            p_bands = [Band(b.kind, [self._tie(s, "VDD") for s in b.strips]) for b in p_bands]
+            slots, mirror = ["VSS", "VDD"], []
+        self.n_bands, self.p_bands = n_bands, p_bands
+        self.slots = [slot if isinstance(slot, tuple) else (slot,) if slot else ()
+                      for slot in slots]
+        self.mirror = [(self.key(a), self.key(b)) for a, b in mirror]
+        extents = [b.extent for b in n_bands + p_bands]
+        extents.append((len(self.slots) - 1) * TRACK + 0.32)
+        # Even tenths keep the cell's axis on the grid, so that both halves mirror exactly
+        self.width = math.ceil((max(extents) + 2 * CELL_MARGIN) / 0.1 - 1e-6) * 0.1
         self.x = 0.0
         self.track_x = {}
         self.track_span = {}
+        self.track_extent = {}
 
     @staticmethod
     def _tie(strip, rail):
         return Strip([rail] * len(strip.regions), [rail] * len(strip.gates),
                      strip.width, strip.length)
 
+    def key(self, role):
+        # A role tied to a supply keeps its own strap and track, so that every copy of a cell
+        # has the same wiring near the ring; a role mapped onto a signal joins that signal
+        net = self.nets.get(role, role)
+        return role if net != role and net in SUPPLIES else net
+
+    def net(self, key):
+        return self.nets.get(key, key)
+
+    @property
+    def axis(self):
+        return self.x + self.width / 2
+
     def place_tracks(self):
-        span = (len(self.track_names) - 1) * TRACK
-        start = self.x + round((self.width - span) / 2 / 0.05) * 0.05
-        for i, net in enumerate(self.track_names):
-            if net is not None:
-                self.track_x[net] = start + i * TRACK
+        start = self.axis - (len(self.slots) - 1) * TRACK / 2
+        owner = {}
+        for i, roles in enumerate(self.slots):
+            for role in roles:
+                key = self.key(role)
+                if owner.setdefault(key, role) == role:
+                    self.track_x.setdefault(key, []).append(snap(start + i * TRACK))
 
-    def connect(self, net, y):
-        self.track_span.setdefault(net, []).append(y)
-
-    def band_height(self, band):
-        return self._layout_band(band, None, self.x, 0, self)
+    def connect(self, key, y, x=None):
+        """Extend the key's tracks, or the one at x, to y."""
+        for tx in self.track_x[key]:
+            if x is None or abs(tx - x) < 1e-6:
+                self.track_span.setdefault((key, tx), []).append(y)
 
     def height(self, bands):
-        return sum(self.band_height(band) for band in bands)
+        return sum(self._layout_band(band, None, 0) for band in bands)
 
     def draw_band(self, drawing, band, bottom):
-        return self._layout_band(band, drawing, self.x, bottom, self)
+        return self._layout_band(band, drawing, bottom)
 
-    @staticmethod
-    def _layout_band(band, drawing, x0, bottom, column):
-        left = x0 + round((column.width - band.extent) / 2 / 0.05) * 0.05
+    def _layout_band(self, band, drawing, bottom):
+        left = snap(self.axis - band.extent / 2)
         diff_width = max(s.width for s in band.strips)
+        partner = dict(self.mirror + [(b, a) for a, b in self.mirror])
 
         # Terminals: gates below the diffusion, sources and drains above
         gates, regions = [], []
         x = left
         for strip in band.strips:
-            for i, net in enumerate(strip.gates):
-                gates.append((net, x + strip.gate_x(i), strip))
-            for i, net in enumerate(strip.regions):
-                regions.append((net, x + strip.region_x(i), strip))
+            for i, role in enumerate(strip.gates):
+                gates.append((self.key(role), x + strip.gate_x(i), strip))
+            for i, role in enumerate(strip.regions):
+                regions.append((self.key(role), x + strip.region_x(i), strip))
             x += strip.extent + STRIP_GAP
 
         def spans(terminals):
-            by_net = {}
-            for net, tx, _ in terminals:
-                xs = by_net.setdefault(net, [])
-                xs.append(tx)
-                if net in column.track_x:
-                    xs.append(column.track_x[net])
-            return [(net, min(xs) - 0.16, max(xs) + 0.16) for net, xs in by_net.items()]
+            by_key = {}
+            for key, tx, _ in terminals:
+                by_key.setdefault(key, []).append(tx)
+            for key, xs in by_key.items():
+                xs += self.track_x.get(key, [])
+            return [(key, min(xs) - 0.16, max(xs) + 0.16) for key, xs in by_key.items()]
 
-        gate_slots, gate_count = pack(spans(gates))
-        region_slots, region_count = pack(spans(regions))
-        gate_line = {net: bottom + 0.25 + (gate_count - 1 - slot) * SLOT
-                     for (net, _), slot in gate_slots.items()}
+        gate_slots, gate_count = pack(spans(gates), partner)
+        region_slots, region_count = pack(spans(regions), partner)
+        gate_line = {key: bottom + 0.25 + (gate_count - 1 - slot) * SLOT
+                     for key, slot in gate_slots.items()}
         pad_y = bottom + 0.25 + (gate_count - 1) * SLOT + 0.5
         diff_y = pad_y + 0.335
         # Drain straps run over the diffusion where it has room, so that the li stays short
         over = max(1, int((diff_width - 0.5) / SLOT + 1e-6) + 1)
         slot_y = [diff_y + 0.25 + k * SLOT if k < over
                   else diff_y + diff_width + 0.4 + (k - over) * SLOT for k in range(region_count)]
-        region_line = {net: slot_y[slot] for (net, _), slot in region_slots.items()}
+        region_line = {key: slot_y[slot] for key, slot in region_slots.items()}
         top = max(slot_y[-1] + 0.25, diff_y + diff_width + 0.2)
         if drawing is None:
             return top - bottom
@@ -252,72 +323,90 @@ class Column:
         drawing.box("npc", left - 0.05, pad_y - 0.185, left + band.extent + 0.05, pad_y + 0.185)
 
         # Straps to the tracks
-        for net, gx, _ in gates:
-            y = gate_line[net]
+        for key, gx, _ in gates:
+            y = gate_line[key]
             drawing.square("li", gx, pad_y, 0.33)
             drawing.box("li", gx - 0.085, y, gx + 0.085, pad_y)
             drawing.mcon(gx, y)
-        for net, rx, strip in regions:
-            y = region_line[net]
+        for key, rx, strip in regions:
+            y = region_line[key]
             drawing.box("li", rx - 0.165, min(diff_y + 0.04, y - 0.165), rx + 0.165,
                         max(diff_y + strip.width - 0.04, y + 0.165))
             drawing.mcon(rx, y)
         for lines, terminals in ((gate_line, gates), (region_line, regions)):
-            for net, y in lines.items():
-                xs = [tx for n, tx, _ in terminals if n == net]
-                if net in column.track_x:
-                    xs.append(column.track_x[net])
-                    drawing.via1(column.track_x[net], y)
-                    column.connect(net, y)
+            for key, y in lines.items():
+                xs = [tx for k, tx, _ in terminals if k == key]
+                for tx in self.track_x.get(key, []):
+                    xs.append(tx)
+                    drawing.via1(tx, y)
+                    self.connect(key, y, tx)
                 drawing.strap(xs, y)
         return top - bottom
 
+    def draw_tracks(self, drawing):
+        # A mirror pair of ring tracks spans the same height, so that both carry the same metal
+        for a, b in self.mirror:
+            if a in RING and b in RING:
+                ys = self.track_span[(a, self.track_x[a][0])] + \
+                     self.track_span[(b, self.track_x[b][0])]
+                self.track_extent[a] = self.track_extent[b] = (min(ys), max(ys))
+        for (key, x), ys in self.track_span.items():
+            ys = sorted(ys)
+            low, high = self.track_extent.get(key, (ys[0], ys[-1]))
+            drawing.box("met2", x - 0.1, low - 0.16, x + 0.1, high + 0.16)
 
-def gro_cell_bands():
-    # Pairs as ABBA rows, P and N mirrored about the cell's axis
-    pair_a = Strip(["OUTN", "TAIL", "OUTP"], ["INP", "INN"], 1.0)
-    pair_b = Strip(["OUTP", "TAIL", "OUTN"], ["INN", "INP"], 1.0)
-    switch = Strip(["VSS", "TAIL", "VSS", "TAIL", "VSS"], ["EN"] * 4, 1.0)
-    cross = Strip(["OUTN", "VDD", "OUTP"], ["OUTP", "OUTN"], 0.6)
-    load_a = Strip(["OUTN", "VDD", "OUTP"], ["VC", "VC"], 1.75, 0.35)
-    load_b = Strip(["OUTP", "VDD", "OUTN"], ["VC", "VC"], 1.75, 0.35)
-    triode = Strip(["OUTN", "VDD", "OUTP"], ["VSS", "VSS"], 0.42, 1.0)
-    n_bands = [Band("n", [switch]), Band("n", [pair_a, pair_b])]
-    p_bands = [Band("plvt", [load_a, load_b]), Band("p", [cross]), Band("p", [triode])]
-    # Each ring net between two quiet tracks, and the N side mirroring the P side
-    tracks = ["INP", "VSS", "OUTN", "VDD", "TAIL", "VC", "OUTP", "EN", "INN"]
-    return n_bands, p_bands, tracks
-
-
-def phase_out_bands():
-    # clamps, P side on the left and N side mirrored on the right
-    clamp_in_p = Strip(["P", "LP", "P"], ["VDD", "VDD"], 1.0)
-    clamp_in_n = Strip(["N", "LN", "N"], ["VDD", "VDD"], 1.0)
-    clamp_gate_p = Strip(["VSS", "LP", "VSS", "LP", "VSS"], ["LOWP"] * 4, 1.0)
-    clamp_gate_n = Strip(["LS", "LN", "LS", "LN", "LS"], ["LOWN"] * 4, 1.0)
-    clamp_strength = Strip(["LS", "VSS"], ["VDD"], 1.0)
-    converter_n = Strip(["X", "VSS", "O"], ["N", "P"], 1.0)
-    inverter_n = Strip(["OUT", "VSS"], ["O"], 0.5)
-    load_n = Strip(["VSS"] * 5, ["LOADN"] * 4, 1.46)
-    converter_p = Strip(["X", "VDD", "O"], ["X", "X"], 1.0)
-    inverter_p = Strip(["OUT", "VDD"], ["O"], 1.0)
-    load_p = Strip(["VDD"] * 5, ["LOADP"] * 4, 1.0)
-    n_bands = [Band("n", [load_n]), Band("n", [clamp_gate_p, clamp_gate_n]),
-               Band("n", [clamp_strength, converter_n, inverter_n]),
-               Band("n", [clamp_in_p, clamp_in_n])]
-    p_bands = [Band("p", [load_p]), Band("p", [converter_p, inverter_p])]
-    tracks = ["P", "LOWP", "LP", "O", "VDD", "X", "OUT", "VSS", "LS", "LN", "LOWN", "N"]
-    return n_bands, p_bands, tracks
+            # Fill between pads that nearly meet, to avoid a notch
+            for below, above in zip(ys, ys[1:]):
+                if above - below < 0.6:
+                    drawing.box("met2", x - 0.16, below, x + 0.16, above)
 
 
-def driver_bands():
-    first_n = Strip(["VSS", "ENB"] * 7 + ["VSS"], ["EN"] * 14, 4.0)
-    second_n = Strip(["ENI", "VSS", "ENI"], ["ENB", "ENB"], 0.5)
-    first_p = Strip(["VDD", "ENB", "VDD"], ["EN", "EN"], 0.5)
-    second_p = Strip(["VDD", "ENI"] * 6 + ["VDD"], ["ENB"] * 12, 4.0)
+def gro_cell():
+    # Each pair as two mirror halves, the half driving OUTN left of the axis
+    pair = halves("TAIL", "OUTN", "OUTP", ("INP", "INN"), "pair")
+    switch = fingers("VSS", "TAIL", "EN", "switch")
+    cross = halves("VDD", "OUTN", "OUTP", ("OUTP", "OUTN"), "cross")
+    triode = halves("VDD", "OUTN", "OUTP", ("VSS", "VSS"), "triode")
+    load = halves("VDD", "OUTN", "OUTP", ("VC", "VC"), "load")
+    n_bands = [Band("n", pair), Band("n", [switch])]
+    p_bands = [Band("p", cross), Band("p", triode), Band("plvt", load)]
+    # Empty slots keep the ring tracks a micron from their neighbours, which roughly halves their
+    # sidewall capacitance
+    slots = ["VDD", "EN", "VSS", "INP", None, "OUTN", None, ("TAIL", "VC"), None, "OUTP", None,
+             "INN", "VSS", "EN", "VDD"]
+    return n_bands, p_bands, slots, [("INP", "INN"), ("OUTN", "OUTP")]
+
+
+def phase_out():
+    # Clamps and converter inputs next to the channel, P on the left and N mirrored on the right
+    clamp_p = fingers("P", "LP", "VDD", "clamp_input")
+    clamp_n = fingers("N", "LN", "VDD", "clamp_input")
+    converter_n = halves("VSS", "O", "X", ("P", "N"), "converter_n")
+    switch_p = fingers("VSS", "LP", "LOWP", "clamp_switch")
+    switch_n = fingers("LS", "LN", "LOWN", "clamp_switch")
+    strength = fingers("LS", "VSS", "VDD", "clamp_strength")
+    inverter_n = fingers("OUT", "VSS", "O", "inverter_n")
+    load_n = fingers("VSS", "VSS", "LOADN", "dts_load_n")
+    converter_p = halves("VDD", "O", "X", ("X", "X"), "converter_p")
+    inverter_p = fingers("OUT", "VDD", "O", "inverter_p")
+    load_p = fingers("VDD", "VDD", "LOADP", "dts_load_p")
+    n_bands = [Band("n", [clamp_p] + converter_n + [clamp_n]), Band("n", [switch_p, switch_n]),
+               Band("n", [strength, inverter_n, load_n])]
+    p_bands = [Band("p", converter_p + [inverter_p]), Band("p", [load_p])]
+    # P and N two tracks in from the edges, clear of the ring tracks of the stages beside
+    slots = ["LOWP", "LP", "P", "VSS", "O", "VDD", "OUT", ("LOADN", "LOADP"), "X", "LS", "N", "LN",
+             "LOWN"]
+    return n_bands, p_bands, slots, [("P", "N"), ("LP", "LN"), ("LOWP", "LOWN"), ("O", "X")]
+
+
+def driver():
+    first_n = fingers("VSS", "ENB", "EN", "driver_first_n")
+    second_n = fingers("ENI", "VSS", "ENB", "driver_second_n")
+    first_p = fingers("VDD", "ENB", "EN", "driver_first_p")
+    second_p = fingers("VDD", "ENI", "ENB", "driver_second_p")
     n_bands = [Band("n", [first_n]), Band("n", [second_n])]
     p_bands = [Band("p", [first_p]), Band("p", [second_p])]
-    return n_bands, p_bands, ["EN", "VDD", "ENB", "ENI", "VSS"]
+    return n_bands, p_bands, ["EN", "VDD", "ENB", "ENI", "VSS"], []
 
 
 def rail(drawing, y, left, right, kind):
@@ -335,19 +424,18 @@ def rail(drawing, y, left, right, kind):
 
 
 def draw_row(drawing, columns, base):
-    """Stack each column's bands between the VSS rail at base and the VDD rail; return the y's."""
+    """Stack each column's NMOS up from the VSS rail at base and its PMOS on; return the y's."""
+    x = columns[0].x
     for column in columns:
+        column.x = x
         column.place_tracks()
+        x += column.width
     n_height = max(c.height(c.n_bands) for c in columns)
     p_height = max(c.height(c.p_bands) for c in columns)
-    n_bottom = base + 0.5
-    n_top = n_bottom + n_height
-    mid_y = n_top + 0.45
-    p_bottom = n_top + 1.25
-    p_top = p_bottom + p_height
-    vdd_y = p_top + 0.6
-    left = columns[0].x
-    right = columns[-1].x + columns[-1].width
+    mid_y = base + 0.5 + n_height + 0.45
+    p_bottom = mid_y + 0.8
+    vdd_y = p_bottom + p_height + 0.6
+    left, right = columns[0].x, x
 
     # Wells, implants and rails, with a second substrate tap above the NMOS to keep every
     # NMOS within the latch-up distance of a tap
@@ -358,177 +446,343 @@ def draw_row(drawing, columns, base):
     rail(drawing, mid_y, left, right, "VSS")
     rail(drawing, vdd_y, left, right, "VDD")
 
-    # NMOS stacked down from the middle and PMOS up from it, so that the ring's bands sit
-    # next to the channel
+    # NMOS from the outer rail, where the channel is, and PMOS from the middle
     for column in columns:
-        y = n_top - column.height(column.n_bands)
+        y = base + 0.5
         for band in column.n_bands:
             y += column.draw_band(drawing, band, y)
         y = p_bottom
         for band in column.p_bands:
             y += column.draw_band(drawing, band, y)
-        for net, y in (("VSS", base), ("VSS", mid_y), ("VDD", vdd_y)):
-            if net in column.track_x:
-                drawing.via1(column.track_x[net], y)
-                column.connect(net, y)
-    return {"n_top": n_top, "mid": mid_y, "p_bottom": p_bottom, "p_top": p_top, "vdd": vdd_y}
+
+        # Supplies to their rails, roles tied to a supply away from the channel
+        for key, xs in column.track_x.items():
+            rails = {"VSS": [mid_y], "VDD": [vdd_y]}.get(column.net(key), [])
+            for x in xs:
+                for y in rails:
+                    drawing.via1(x, y)
+                    column.connect(key, y, x)
+    return {"base": base, "mid": mid_y, "vdd": vdd_y, "left": left, "right": right}
 
 
-def draw_tracks(drawing, columns):
-    for column in columns:
-        for net, ys in column.track_span.items():
-            x = column.track_x[net]
-            ys = sorted(ys)
-            drawing.box("met2", x - 0.1, ys[0] - 0.16, x + 0.1, ys[-1] + 0.16)
+class Row:
+    """A row of cells drawn in its own frame, the channel below its base rail."""
 
-            # Fill between pads that nearly meet, to avoid a notch
-            for low, high in zip(ys, ys[1:]):
-                if high - low < 0.6:
-                    drawing.box("met2", x - 0.16, low, x + 0.16, high)
+    def __init__(self, frame, columns):
+        self.frame = frame
+        self.columns = columns
+
+    def draw(self, drawing, base):
+        drawing.frame = self.frame
+        self.levels = draw_row(drawing, self.columns, base)
+        drawing.frame = db.DTrans()
+        return self.levels
+
+    def to_actual(self, x, y):
+        point = self.frame * db.DPoint(x, y)
+        return point.x, point.y
+
+    def to_own(self, x, y):
+        point = self.frame.inverted() * db.DPoint(x, y)
+        return point.x, point.y
+
+    def taps(self):
+        """(net, actual x, column, own x) for every ring track of the row."""
+        found = []
+        for column in self.columns:
+            for key, xs in column.track_x.items():
+                if key in RING:
+                    for x in xs:
+                        found.append((key, self.to_actual(x, 0)[0], column, x))
+        return found
 
 
-def build():
-    drawing = Drawing()
-    gro = gro_cell_bands()
-    out = phase_out_bands()
+def ring_columns(stages, nets):
+    """A row in ring order, with a dummy at each end so that every stage has the same neighbours."""
+    gro, out = gro_cell(), phase_out()
+    columns = [Column("dummy_left", out, dummy=True)]
+    for stage in stages:
+        columns.append(Column(f"stage{stage}", gro, nets[f"stage{stage}"]))
+        columns.append(Column(f"out{stage}", out, nets[f"out{stage}"]))
+    columns.append(Column("dummy_right", gro, dummy=True))
+    return columns
 
-    # The row in ring order, with a dummy at each end so that every stage has the same neighbours
-    ring = ["P0", "N0", "P1", "N1", "P2", "N2", "P3", "N3"]
-    columns = [Column("dummy_left", *out, dummy=True)]
+
+def ring_nets():
+    nets = {}
     for stage in range(4):
         # stage 0 takes the ring's crossed connection
-        inputs = (ring[2 * stage - 2], ring[2 * stage - 1]) if stage else ("N3", "P3")
-        columns.append(Column(f"stage{stage}", *gro, nets={
-            "INP": inputs[0], "INN": inputs[1], "OUTP": ring[2 * stage],
-            "OUTN": ring[2 * stage + 1], "EN": "ENI" if stage == 1 else "VDD"}))
+        inputs = (RING[2 * stage - 2], RING[2 * stage - 1]) if stage else ("N3", "P3")
+        nets[f"stage{stage}"] = {"INP": inputs[0], "INN": inputs[1], "OUTP": RING[2 * stage],
+                                 "OUTN": RING[2 * stage + 1],
+                                 "EN": "ENI" if stage == 1 else "VDD"}
         # The prescaler's clock input loads DTS0 from outside, so stage 0's replica load is tied off
         low = {0: ("VSS", "ENB"), 1: ("ENB", "VSS")}.get(stage, ("VSS", "VSS"))
         load = ("VSS", "VDD") if stage == 0 else (f"DTS{stage}", f"DTS{stage}")
-        columns.append(Column(f"out{stage}", *out, nets={
-            "P": ring[2 * stage], "N": ring[2 * stage + 1], "LOWP": low[0], "LOWN": low[1],
-            "OUT": f"DTS{stage}", "LOADN": load[0], "LOADP": load[1]}))
-    columns.append(Column("dummy_right", *gro, dummy=True))
-    x = 0.0
-    for column in columns:
-        column.x = x
-        x += column.width
-    row_left, row_right = 0.0, x
+        nets[f"out{stage}"] = {"P": RING[2 * stage], "N": RING[2 * stage + 1], "LOWP": low[0],
+                               "LOWN": low[1], "OUT": f"DTS{stage}", "LOADN": load[0],
+                               "LOADP": load[1]}
+    return nets
 
-    # EN driver under stage 1, its outputs on two met1 lines between it and the VSS rail
-    driver = Column("driver", *driver_bands())
-    driver.x = columns[3].x + round((columns[3].width - driver.width) / 2 / 0.05) * 0.05
-    driver.place_tracks()
-    driver_height = 2.35 + driver.height(driver.n_bands) + driver.height(driver.p_bands)
-    eni_y, enb_y, driver_vdd = -0.8, -1.3, -2.1
-    driver_base = driver_vdd - driver_height
-    driver_levels = draw_row(drawing, [driver], driver_base)
-    assert abs(driver_levels["vdd"] - driver_vdd) < 1e-6
-    levels = draw_row(drawing, columns, 0.0)
 
-    # EN inputs and outputs
-    bus = {"ENI": eni_y, "ENB": enb_y}
-    bus_users = [c for c in columns + [driver] if "ENI" in c.track_x or "ENB" in c.track_x]
-    for net, y in bus.items():
-        xs = [c.track_x[net] for c in bus_users if net in c.track_x]
+def channel_y(track):
+    """Track 0 lies over the lower row's base rail and the last over the upper row's."""
+    return snap((track - (CHANNEL_TRACKS - 1) / 2) * CHANNEL_PITCH)
+
+
+def plan_channel(lower, upper):
+    """Each ring net's track, window and drops, in actual coordinates.
+
+    All windows have one length and every ring track lies between its partner and a VSS shield.
+    The pair next to the lower row takes the connection with two drops from it and the next
+    pair the one with three, and the upper row mirrors that, so that the drops of every net
+    add up to the same length. Each drop runs on to the far track of its pair.
+    """
+    taps = [(row, *tap) for row in (lower, upper) for tap in row.taps()]
+    track = {}
+    for pair, connection in enumerate(CHANNEL_ORDER):
+        near, far = 3 * pair + 1, 3 * pair + 2
+        positive, negative = RING[2 * connection:2 * connection + 2]
+        track[positive], track[negative] = (near, far) if connection < 2 else (far, near)
+
+    # Windows over the taps of both polarities, as long as the longest connection
+    spread = {}
+    for connection in range(4):
+        xs = [x for _, net, x, _, _ in taps if net in RING[2 * connection:2 * connection + 2]]
+        spread[connection] = (min(xs), max(xs))
+    length = snap(max(high - low for low, high in spread.values()) + 0.8)
+    window = {}
+    for connection, (low, high) in spread.items():
+        middle = snap((low + high) / 2)
+        for net in RING[2 * connection:2 * connection + 2]:
+            window[net] = (middle - length / 2, middle + length / 2)
+
+    drops = []
+    for row, net, x, column, own_x in taps:
+        connection = RING.index(net) // 2
+        pair_tracks = sorted(track[n] for n in RING[2 * connection:2 * connection + 2])
+        end = pair_tracks[1] if row is lower else pair_tracks[0]
+        drops.append((row, column, net, x, own_x, channel_y(track[net]), channel_y(end)))
+    return track, window, drops
+
+
+def colliding(drops, lower):
+    """Whether a drop from the lower row would meet one from the upper row in met2."""
+    ups = [(d[3], d[6]) for d in drops if d[0] is lower]
+    downs = [(d[3], d[6]) for d in drops if d[0] is not lower]
+    return any(abs(xa - xb) < 0.52 and top + 0.2 > bottom - 0.2
+               for xa, top in ups for xb, bottom in downs)
+
+
+def rows(nets, shift):
+    """The upper row in place and the lower row turned about a point shifted by shift."""
+    upper = Row(db.DTrans(), ring_columns((2, 3), nets))
+    width = sum(c.width for c in upper.columns)
+    lower = Row(db.DTrans(2, False, db.DVector(snap(width + 2 * shift), 0)),
+                ring_columns((0, 1), nets))
+    return lower, upper
+
+
+def place_rows(drawing, nets, base):
+    """Draw both rows with the smallest shift between them that keeps their drops apart."""
+    for step in range(120):
+        shift = 0.05 * ((step + 1) // 2) * (-1) ** step
+        lower, upper = rows(nets, shift)
+        scratch = Drawing()
+        upper.draw(scratch, base)
+        lower.draw(scratch, base)
+        if not colliding(plan_channel(lower, upper)[2], lower):
+            break
+    else:
+        raise RuntimeError("no shift between the rows keeps the drops apart")
+    lower, upper = rows(nets, shift)
+    upper.draw(drawing, base)
+    lower.draw(drawing, base)
+    return lower, upper
+
+
+def draw_channel(drawing, lower, upper, strap_left):
+    """Drops, ring tracks, fill and shields; return the x of the VSS strap on the right."""
+    track, window, drops = plan_channel(lower, upper)
+
+    # Drops from the ring tracks, each with its via on its own track
+    for row, column, net, x, own_x, own_y, end_y in drops:
+        drawing.frame = row.frame
+        for y in (own_y, end_y):
+            column.connect(net, row.to_own(x, y)[1], own_x)
+        drawing.via2(own_x, row.to_own(x, own_y)[1])
+    drawing.frame = db.DTrans()
+
+    # Ring tracks, filled between vias that nearly meet
+    strap_right = snap(max(high for _, high in window.values()) + 1.4)
+    for net in RING:
+        low, high = window[net]
+        y = channel_y(track[net])
+        drawing.box("met3", low, y - 0.15, high, y + 0.15)
+        drawing.label("met3", low, y - 0.15, low + 0.3, y + 0.15, net)
+        vias = sorted(d[3] for d in drops if d[2] == net)
+        for left, right in zip(vias, vias[1:]):
+            if right - left < 0.7:
+                drawing.box("met3", left, y - 0.185, right, y + 0.185)
+
+        # Fill the rest of the row with VSS, so that every drop crosses the same tracks
+        for start, end, x in ((strap_left - 0.2, low - 0.5, strap_left),
+                              (high + 0.5, strap_right + 0.2, strap_right)):
+            drawing.box("met3", start, y - 0.15, end, y + 0.15)
+            drawing.via2(x, y)
+
+    # Shields between the pairs and over both base rails
+    for index in range(0, CHANNEL_TRACKS, 3):
+        y = channel_y(index)
+        drawing.box("met3", strap_left - 0.2, y - 0.15, strap_right + 0.2, y + 0.15)
+        drawing.via2(strap_left, y)
+        drawing.via2(strap_right, y)
+    drawing.box("met2", strap_right - 0.1, channel_y(0) - 0.16, strap_right + 0.1,
+                channel_y(CHANNEL_TRACKS - 1) + 0.16)
+    for y in (channel_y(0), channel_y(CHANNEL_TRACKS - 1)):
+        drawing.via1(strap_right, y)
+    return strap_right
+
+
+def draw_driver(drawing, lower):
+    """EN driver beyond stage 1's supply rail, its outputs on two met1 lines between them."""
+    stage1 = next(c for c in lower.columns if c.name == "stage1")
+    vdd = lower.levels["vdd"]
+    column = Column("driver", driver())
+    column.x = snap(stage1.axis - column.width / 2)
+    driver_row = Row(lower.frame, [column])
+    levels = driver_row.draw(drawing, vdd + 2.1)
+
+    # Join the EN users to the driver
+    drawing.frame = lower.frame
+    users = [c for c in lower.columns + [column] if "ENI" in c.track_x or "ENB" in c.track_x]
+    for net, y in (("ENI", vdd + 0.8), ("ENB", vdd + 1.3)):
+        xs = [x for c in users for x in c.track_x.get(net, [])]
         drawing.box("met1", min(xs), y - 0.16, max(xs), y + 0.16)
-        for column in bus_users:
-            if net in column.track_x:
-                drawing.via1(column.track_x[net], y)
-                column.connect(net, y)
-    driver.connect("EN", driver_base + 0.6)
+        for user in users:
+            for x in user.track_x.get(net, []):
+                drawing.via1(x, y)
+                user.connect(net, y, x)
 
-    # Ring channel in met3 over the middle of the row, where the taps from the NMOS and the PMOS
-    # are shortest. A VSS shield lies on each side of every ring track, and every ring track spans
-    # the stage 3 to stage 0 return, so all eight have the same length and the same neighbours.
-    # The N nets carry more load in phase_out than the P nets, so they take the channel's
-    # middle tracks, where the taps are shortest
-    channel = ["VSS"]
-    for net in ["P0", "N0", "N1", "N2", "N3", "P1", "P2", "P3"]:
-        channel += [net, "VSS"]
-    channel_bottom = levels["mid"] - (len(channel) - 1) * CHANNEL_PITCH / 2
-    channel_y = {}
-    for i, net in enumerate(channel):
-        channel_y.setdefault(net, []).append(channel_bottom + i * CHANNEL_PITCH)
-    taps = [column.track_x[net] for column in columns for net in ring if net in column.track_x]
-    ring_left, ring_right = min(taps) - 0.3, max(taps) + 0.3
-    for column in columns:
-        for net in ring:
-            if net in column.track_x:
-                drawing.via2(column.track_x[net], channel_y[net][0])
-                column.connect(net, channel_y[net][0])
-    strap_vss, strap_vdd = row_left - 1.0, row_left - 1.6
-    for net, ys in channel_y.items():
-        for y in ys:
-            start = strap_vss - 0.2 if net == "VSS" else ring_left
-            drawing.box("met3", start, y - 0.15, ring_right, y + 0.15)
-            if net == "VSS":
-                drawing.via2(strap_vss, y)
-            else:
-                drawing.label("met3", ring_left, y - 0.15, ring_left + 0.3, y + 0.15, net)
+    # Label the EN input at the driver's outer edge
+    x = column.track_x["EN"][0]
+    y = levels["vdd"] + 0.6
+    column.connect("EN", y, x)
+    drawing.label("met2", x - 0.1, y - 0.16, x + 0.1, y + 0.16, "EN")
+    drawing.frame = db.DTrans()
+    return driver_row
 
-    # VC strap over every stage, in met3 above the channel
-    vc_y = channel_y["VSS"][-1] + 1.0
-    for column in columns:
-        if "VC" in column.track_x:
-            drawing.via2(column.track_x["VC"], vc_y)
-            column.connect("VC", vc_y)
 
-    # Supply straps left of the row, joining the driver's rails and the shields
-    drawing.box("met2", strap_vss - 0.1, driver_base - 0.16, strap_vss + 0.1,
-                channel_y["VSS"][-1] + 0.2)
-    drawing.box("met2", strap_vdd - 0.1, driver_vdd - 0.16, strap_vdd + 0.1, levels["vdd"] + 0.16)
-    for y in (driver_base, 0.0):
-        drawing.via1(strap_vss, y)
-    for y in (driver_vdd, levels["vdd"]):
-        drawing.via1(strap_vdd, y)
-    for y, end in ((driver_base, driver.x), (driver_vdd, driver.x), (0.0, row_left),
-                   (levels["vdd"], row_left)):
-        drawing.box("met1", strap_vdd - 0.3, y - 0.25, end, y + 0.25)
+def draw_vc(drawing, lower, upper, spine_x):
+    """VC straps over every stage in met3, joined by a met4 spine; return their y's."""
+    strap_ys = []
+    for row in (lower, upper):
+        drawing.frame = row.frame
+        vdd = row.levels["vdd"]
+        for column in row.columns:
+            for x in column.track_x.get("VC", []):
+                drawing.via2(x, vdd)
+                column.connect("VC", vdd, x)
+        drawing.frame = db.DTrans()
+        ends = [row.to_actual(row.levels[side], vdd) for side in ("left", "right")]
+        start, y = min(x for x, _ in ends), ends[0][1]
+        drawing.box("met3", start, y - 0.3, spine_x + 0.3, y + 0.3)
+        drawing.via3(spine_x, y)
+        strap_ys.append(y)
+    drawing.label("met3", start, y - 0.3, start + 0.6, y + 0.3, "VC")
+    return strap_ys
 
-    # Vc decap beside the row, its bottom plate on the return rail
-    plate_left = row_right + 2.5
-    plate_bottom = driver_base
-    cap_pitch = MIM_SIDE + 1.2
+
+def draw_supplies(drawing, lower, upper, driver_row, strap_vss, strap_vdd):
+    """Supply straps left of the rows, joining the rails of both rows and of the driver."""
+    def left_end(row, levels, rail):
+        return min(row.to_actual(levels[side], levels[rail]) for side in ("left", "right"))
+
+    rails_vss, rails_vdd = [], []
+    for row, rails in ((upper, ("base", "mid")), (lower, ("base", "mid")),
+                       (driver_row, ("base", "mid"))):
+        rails_vss += [left_end(row, row.levels, rail) for rail in rails]
+    for row in (upper, lower, driver_row):
+        rails_vdd.append(left_end(row, row.levels, "vdd"))
+    for strap, rails in ((strap_vss, rails_vss), (strap_vdd, rails_vdd)):
+        for end, y in rails:
+            drawing.box("met1", strap_vdd - 0.3, y - 0.25, end, y + 0.25)
+            drawing.via1(strap, y)
+        ys = [y for _, y in rails]
+        drawing.box("met2", strap - 0.1, min(ys) - 0.16, strap + 0.1, max(ys) + 0.16)
+    for name, (_, y) in (("VSS", rails_vss[0]), ("VDD", rails_vdd[0])):
+        drawing.label("met1", strap_vdd - 0.3, y - 0.25, strap_vdd + 0.2, y + 0.25, name)
+
+
+def draw_decap(drawing, upper, spine_x, vc_ys):
+    """Vc decap beside the rows, its bottom plate on the return rail and its top on VC."""
+    side, count, _ = SIZES["decap"]
+    per_row = 2
+    plate_left = spine_x + 2.5
+    plate_top = max(vc_ys) + 0.3
+    cap_pitch = side + 1.2
     cap_left = plate_left + 1.2
-    plate_right = cap_left + cap_pitch + MIM_SIDE + 0.3
-    plate_top = plate_bottom + 0.3 + cap_pitch + MIM_SIDE + 0.3
+    plate_right = cap_left + (per_row - 1) * cap_pitch + side + 0.3
+    plate_bottom = plate_top - 0.6 - (count // per_row - 1) * cap_pitch - side
     drawing.box("met3", plate_left, plate_bottom, plate_right, plate_top)
-    for j in range(2):
+    cap_rows = []
+    for j in range(count // per_row):
         cy = plate_bottom + 0.3 + j * cap_pitch
-        for i in range(2):
+        for i in range(per_row):
             cx = cap_left + i * cap_pitch
-            drawing.box("capm", cx, cy, cx + MIM_SIDE, cy + MIM_SIDE)
-            for k in range(20):
-                drawing.square("via3", cx + 1.0 + k * 1.06, cy + MIM_SIDE / 2, 0.2)
-        drawing.box("met4", cap_left + 0.5, cy + MIM_SIDE / 2 - 0.5,
-                    cap_left + cap_pitch + MIM_SIDE - 0.5, cy + MIM_SIDE / 2 + 0.5)
-    return_y = 0.0 if DECAP_RETURN == "VSS" else levels["vdd"]
-    for y in (0.0, levels["vdd"]):
+            drawing.box("capm", cx, cy, cx + side, cy + side)
+            for k in range(int((side - 1.0) / 1.06)):
+                drawing.square("via3", cx + 1.0 + k * 1.06, cy + side / 2, 0.2)
+        drawing.box("met4", cap_left + 0.5, cy + side / 2 - 0.5,
+                    cap_left + (per_row - 1) * cap_pitch + side - 0.5, cy + side / 2 + 0.5)
+        cap_rows.append(cy + side / 2)
+
+    # Return from the upper row's rails
+    mid = upper.to_actual(0, upper.levels["mid"])[1]
+    vdd = upper.to_actual(0, upper.levels["vdd"])[1]
+    return_y = mid if DECAP_RETURN == "VSS" else vdd
+    row_right = upper.to_actual(upper.levels["right"], 0)[0]
+    for y in (mid, vdd):
         drawing.box("met1", row_right, y - 0.25, plate_left + 0.6, y + 0.25)
     drawing.via1(plate_left + 0.4, return_y)
     drawing.via2(plate_left + 0.4, return_y)
 
-    # VC from the strap up to met4 and across to the top plates
-    vc_end = plate_left - 1.9
-    drawing.box("met3", row_left, vc_y - 0.3, vc_end, vc_y + 0.3)
-    drawing.via3(vc_end - 0.3, vc_y)
-    drawing.box("met4", vc_end - 0.6, vc_y - 0.5, cap_left + 1.5, vc_y + 0.5)
-    rows = [plate_bottom + 0.3 + MIM_SIDE / 2 + j * cap_pitch for j in range(2)]
-    drawing.box("met4", cap_left + 0.5, min(rows + [vc_y]) - 0.5, cap_left + 1.5,
-                max(rows + [vc_y]) + 0.5)
+    # VC down the spine and across to the top plates
+    join_y = cap_rows[-1]
+    drawing.box("met4", spine_x - 0.5, min(vc_ys + [join_y]) - 0.5, spine_x + 0.5,
+                max(vc_ys + [join_y]) + 0.5)
+    drawing.box("met4", spine_x - 0.5, join_y - 0.5, cap_left + 1.5, join_y + 0.5)
+    drawing.box("met4", cap_left + 0.5, min(cap_rows) - 0.5, cap_left + 1.5, max(cap_rows) + 0.5)
 
-    draw_tracks(drawing, columns + [driver])
 
-    # Ports
-    drawing.label("met3", row_left, vc_y - 0.3, row_left + 0.6, vc_y + 0.3, "VC")
-    en_x = driver.track_x["EN"]
-    drawing.label("met2", en_x - 0.1, driver_base + 0.44, en_x + 0.1, driver_base + 0.76, "EN")
-    dts_x = columns[2].track_x["DTS0"]
-    low = min(columns[2].track_span["DTS0"])
-    drawing.label("met2", dts_x - 0.1, low - 0.16, dts_x + 0.1, low + 0.16, "DTS0")
-    drawing.label("met1", row_left, -0.25, row_left + 0.5, 0.25, "VSS")
-    drawing.label("met1", row_left, levels["vdd"] - 0.25, row_left + 0.5, levels["vdd"] + 0.25,
-                  "VDD")
+def build():
+    drawing = Drawing()
+
+    # Stages 0 and 1 in the lower row turned through 180 degrees, 2 and 3 in the upper row
+    lower, upper = place_rows(drawing, ring_nets(), channel_y(CHANNEL_TRACKS - 1))
+    corners = [row.to_actual(row.levels[side], 0)[0]
+               for row in (lower, upper) for side in ("left", "right")]
+    strap_vss, strap_vdd = min(corners) - 1.0, min(corners) - 1.6
+
+    # Channel, driver, VC, supplies and decap
+    strap_right = draw_channel(drawing, lower, upper, strap_vss)
+    driver_row = draw_driver(drawing, lower)
+    spine_x = max(corners + [strap_right]) + 1.2
+    vc_ys = draw_vc(drawing, lower, upper, spine_x)
+    draw_supplies(drawing, lower, upper, driver_row, strap_vss, strap_vdd)
+    draw_decap(drawing, upper, spine_x, vc_ys)
+
+    # Tracks, with the DTS0 port on stage 0's converter output
+    for row in (lower, upper, driver_row):
+        drawing.frame = row.frame
+        for column in row.columns:
+            column.draw_tracks(drawing)
+    out0 = next(c for c in lower.columns if c.name == "out0")
+    x = out0.track_x["DTS0"][0]
+    y = max(out0.track_span[("DTS0", x)])
+    drawing.frame = lower.frame
+    drawing.label("met2", x - 0.1, y - 0.16, x + 0.1, y + 0.16, "DTS0")
+    drawing.frame = db.DTrans()
     return drawing
 
 
