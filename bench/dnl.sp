@@ -1,55 +1,342 @@
-Ring fine-code DNL from a vernier sweep of the sample clock
-* The sampler's four phase latches sample the ring on each falling WIN edge. WIN runs at the
-* ring period plus 1/64 of it, so the samples step through the ring in 1/8 LSB steps. 68 samples
-* cover a little more than one period, which leaves no gap while the period is within 5 % of
-* the one measured first. WIN stays low for 0.35 ns, for the latches to resolve. The period is
-* the run's own because mismatch moves it by a percent or so, and each sample's phase comes from
-* the rising zero crossings of P0 - N0 around it. Latch kickback slows the ring by about 1.2 %
-* while it is sampled this often. VC is the searched Vc from an ideal source. The search times
-* this same ring with its mismatch switched off, and the run's mismatch returns for the samples.
+Ring fine-code DNL, one stop a conversion
+* Every conversion starts the ring from its held state, stops it once in its third period with a
+* falling WIN edge, reads the four phase latches and holds the ring again, as in use. The code
+* boundaries of that period are found by bisecting the stop over many conversions in one
+* transient, which pauses after each conversion while the next stop is chosen and added to the
+* WIN and EN sources. A free run and a warm-up conversion come first, because their start is from
+* the operating point rather than from the hold after a conversion. EN falls at the same time in
+* every conversion, so that each one leaves the ring in the same state.
+* VC is the searched Vc from an ideal source. The search times this same ring with its mismatch
+* switched off, and the run's mismatch returns for the conversions.
 .include vc_search.inc
-.param sample_period = 1.015625n
+.include logic_io.inc
 
-* supply and Vc; the ring itself is timed by the Vc search, without its mismatch
+* supply and Vc
 VDD search_vdd 0 {vdd}
 VC vc 0 {vc_search}
 
-* EN rises at 100 ps, and the sample clock starts after two ring periods once the search is done
-VEN en_source 0 pulse(0 {vdd} 100p 50p 50p 1u 2u)
+* EN starts the search trials, then carries the conversions from its second source
+VEN en_mid 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
+VENC en_source en_mid pwl(0 0 1u 0)
 REN en_source en 50
-VWIN win_source 0 pulse({vdd} {vdd*search_on} 2.5n 50p 50p 250p {sample_period})
+VWIN win_source 0 pwl(0 {vdd} 1u {vdd})
 RWIN win_source win 50
 
-* ring with its prescaler and sampler
-.subckt dnl_ring VC EN WIN P0 N0 F0 F1 F2 F3 VDD VSS MC_MM_SWITCH=0
+* ring with its prescaler and sampler, its phase outputs loaded by the logic's inputs
+.subckt dnl_ring VC EN WIN CK P0 N0 P1 N1 P2 N2 P3 N3 F0 F1 F2 F3 VDD VSS MC_MM_SWITCH=0
 XCORE VC EN P0 N0 P1 N1 P2 N2 P3 N3 DTS0 VDD VSS gro_core
 XPRE DTS0 EN Q1 Q2 VDD VSS prescaler
 XCK WIN CK VDD VSS sampler_inv wn=2 wp=16
 XSAMP CK VC P0 N0 P1 N1 P2 N2 P3 N3 Q1 Q2 F0 F1 F2 F3 PA0 PA1 PB0 PB1 HALT VDD VSS sampler
+XL0 F0 VDD VSS logic_load
+XL1 F1 VDD VSS logic_load
+XL2 F2 VDD VSS logic_load
+XL3 F3 VDD VSS logic_load
 .ends dnl_ring
-XRING vc en win search_p0 search_n0 f0 f1 f2 f3 search_vdd 0 dnl_ring MC_MM_SWITCH={MC_MM_SWITCH*(1-search_on)}
+XRING vc en win ck search_p0 search_n0 p1 n1 p2 n2 p3 n3 f0 f1 f2 f3 search_vdd 0 dnl_ring
++ MC_MM_SWITCH={MC_MM_SWITCH*(1-search_on)}
 
 .control
 set num_threads=1
-set wr_singlescale
-save win search_p0 search_n0 f0 f1 f2 f3
+option klu
+set max_step = 5p
 
-* Measure the ring period, then set the sample clock from it
-tran 5p 4.4n
-meas tran period_start when v(search_p0)=v(search_n0) rise=2
-meas tran period_stop when v(search_p0)=v(search_n0) rise=3
-let sample_time = (period_stop - period_start)*(1 + 1/64)
-let stop_time = 2.5e-9 + 69.6*sample_time
-set sample_value = "$&sample_time"
-set stop_value = "$&stop_time"
-alterparam sample_period = $sample_value
-reset
-save win search_p0 search_n0 f0 f1 f2 f3
+* Conversion timing: the measured period runs from the second to the third rising crossing of
+* stage 0 after EN. EN falls 0.4 ns after the period's end, which gives the latches time to
+* resolve. The ring's hold engages up to a nanosecond after EN falls, and the ring then runs on to
+* its held state, so EN stays low for 2 ns.
+setplot const
+let supply = @vdd[dc]
+let dnl_rise = 2
+let dnl_read = 0.4n
+let dnl_hold = 2n
+let dnl_edge = 50p
+let dnl_bracket = 2.8p
+let dnl_span = 6p
+let dnl_tests_max = 64
+let dnl_order = vector(9)
+let dnl_order[0] = 0
+let dnl_order[1] = 8
+let j = 2
+while j lt 9
+  let dnl_order[j] = j - 1
+  let j = j + 1
+end
 
-* Sample 68 times and keep the waves
-tran 5p $stop_value
-wrdata dnl.txt v(win) v(search_p0) v(search_n0) v(f0) v(f1) v(f2) v(f3)
+* Boundary state: the latest stop before, the earliest stop after, and the search interval
+let dnl_lo = vector(9)*0
+let dnl_hi = vector(9)*0
+let dnl_lo_ok = vector(9)*0
+let dnl_hi_ok = vector(9)*0
+let dnl_low = vector(9)*0
+let dnl_high = vector(9)*0
+let dnl_prior = vector(9)*0
+let dnl_c = vector(9)*0
+let dnl_clock = 0
+let dnl_tau = 0
+let dnl_offset_sum = 0
+let dnl_offset_count = 0
 
+* Source points and slots; slot 0 is the free run and slot 1 the warm-up
+let dnl_points = 8*(dnl_tests_max + 2) + 10
+let en_points = vector(dnl_points)*0
+let win_points = vector(dnl_points)*0
+let win_points[1] = supply
+let dnl_slot = 0
+let dnl_start = 100p
+let dnl_slot_start = vector(dnl_tests_max + 2)*0
+let dnl_slot_fall = vector(dnl_tests_max + 2)*0
+let dnl_slot_stop = vector(dnl_tests_max + 2)*0
+let dnl_slot_k = vector(dnl_tests_max + 2)*0
+let dnl_running = 0
+let dnl_done = 0
+let dnl_after = -1
+echo "slot boundary stop_ps first_rise_ps f0 f1 f2 f3" > dnl.txt
+
+while const.dnl_done eq 0
+  setplot const
+
+  * Choose the next conversion: the free run, the warm-up, or the next test of the first open
+  * boundary in the order 0, 8, 1 to 7
+  let k = -1
+  if dnl_slot eq 0
+    let stop = (dnl_rise + 2)*1n + 50p
+    let fall = (dnl_rise + 2)*1n + dnl_read
+  end
+  if dnl_slot eq 1
+    let stop = dnl_c[8] + 50p
+    let fall = dnl_c[8] + dnl_read
+  end
+  if dnl_slot ge 2
+    let fall = dnl_c[8] + dnl_read
+    let j = 0
+    while j lt 9
+      let b = dnl_order[j]
+      let open = 1
+      if dnl_lo_ok[b] and dnl_hi_ok[b]
+        if dnl_hi[b] - dnl_lo[b] le dnl_bracket
+          let open = 0
+        end
+      end
+      if open and k lt 0
+        let k = b
+      end
+      let j = j + 1
+    end
+    if k lt 0 or dnl_slot ge dnl_tests_max + 2
+      let dnl_done = 1
+    end
+  end
+
+  if dnl_done eq 0 and k ge 0
+    * Set a boundary's search interval when it is first tested: boundary 0 from the latches'
+    * clock delay, boundary 8 from boundary 0, and the others from the mean offset of those done
+    if dnl_prior[k] eq 0
+      let centre = dnl_c[k] - dnl_tau
+      if dnl_offset_count gt 0
+        let centre = centre + dnl_offset_sum/dnl_offset_count
+      end
+      let dnl_low[k] = centre - dnl_span
+      let dnl_high[k] = centre + dnl_span
+      if k eq 0
+        let dnl_low[k] = dnl_c[0] - 4*dnl_clock
+        let dnl_high[k] = dnl_c[0] - 1.2*dnl_clock
+      end
+      if k eq 8
+        let dnl_low[k] = dnl_c[8] - dnl_tau - dnl_bracket
+        let dnl_high[k] = dnl_c[8] - dnl_tau + dnl_bracket
+      end
+      let dnl_prior[k] = 1
+    end
+    let low = dnl_low[k]
+    let high = dnl_high[k]
+    if dnl_lo_ok[k]
+      let low = dnl_lo[k]
+    end
+    if dnl_hi_ok[k]
+      let high = dnl_hi[k]
+    end
+    let stop = (low + high)/2
+    if high - low le dnl_bracket
+      if dnl_lo_ok[k]
+        let stop = high
+      else
+        let stop = low
+      end
+    end
+  end
+
+  if dnl_done eq 0
+    * Add the conversion to the sources, then run on until its latches have been read
+    let i = dnl_slot
+    let dnl_slot_start[i] = dnl_start
+    let dnl_slot_stop[i] = stop
+    let dnl_slot_fall[i] = fall
+    let dnl_slot_k[i] = k
+    let en_points[8*i + 2] = dnl_start
+    let en_points[8*i + 4] = dnl_start + dnl_edge
+    let en_points[8*i + 5] = supply
+    let en_points[8*i + 6] = dnl_start + fall
+    let en_points[8*i + 7] = supply
+    let en_points[8*i + 8] = dnl_start + fall + dnl_edge
+    let win_points[8*i + 2] = dnl_start + stop
+    let win_points[8*i + 3] = supply
+    let win_points[8*i + 4] = dnl_start + stop + dnl_edge
+    let win_points[8*i + 6] = dnl_start + fall
+    let win_points[8*i + 8] = dnl_start + fall + dnl_edge
+    let win_points[8*i + 9] = supply
+    let last = 8*i + 9
+    set last = "$&last"
+    let en_now = en_points[0,$last]
+    let win_now = win_points[0,$last]
+    alter @venc[pwl] = en_now
+    alter @vwin[pwl] = win_now
+    let pause = dnl_start + fall + 0.1n
+    set pause = "$&pause"
+    let dnl_start = dnl_start + fall + dnl_edge + dnl_hold
+    if dnl_running eq 0
+      let dnl_running = 1
+      save search_p0 search_n0 p1 n1 p2 n2 p3 n3 f0 f1 f2 f3 ck
+      stop when time > $pause
+      tran $max_step 1u
+      set dnl_plot = "$curplot"
+    else
+      delete all
+      stop when time > $pause
+      resume
+      setplot $dnl_plot
+    end
+
+    * Slot 0: free-run crossings of the measured period and the next, and the latches' clock delay
+    if const.dnl_slot eq 0
+      let first = const.dnl_slot_start[0]
+      set from = "$&first"
+      meas tran dnl_cross when v(search_p0)=v(search_n0) rise=$&const.dnl_rise from=$from
+      let crossing = dnl_cross - first
+      let const.dnl_c[0] = crossing
+      echo "crossing_0 = $&crossing" > dnl_free.txt
+      let n = 1
+      while n le 16
+        let stage = n - 4*floor(n/4)
+        let rising = (n - 8*floor(n/8)) lt 4
+        set stage = "$&stage"
+        let after = const.dnl_c[0] + first + (n - 0.5)*125p
+        set from = "$&after"
+        let dnl_cross = 0
+        if rising
+          if stage eq 0
+            meas tran dnl_cross when v(search_p0)=v(search_n0) rise=1 from=$from
+          else
+            meas tran dnl_cross when v(p$stage)=v(n$stage) rise=1 from=$from
+          end
+        else
+          if stage eq 0
+            meas tran dnl_cross when v(search_p0)=v(search_n0) fall=1 from=$from
+          else
+            meas tran dnl_cross when v(p$stage)=v(n$stage) fall=1 from=$from
+          end
+        end
+        let crossing = dnl_cross - first
+        echo "crossing_$&n = $&crossing" >> dnl_free.txt
+        if n le 8
+          let const.dnl_c[n] = crossing
+        end
+        let n = n + 1
+      end
+      let stop = first + const.dnl_slot_stop[0]
+      set from = "$&stop"
+      let half = const.supply/2
+      set half = "$&half"
+      meas tran dnl_ck when v(ck)=$half rise=1 from=$from
+      let const.dnl_clock = dnl_ck - stop
+      let period = const.dnl_c[8] - const.dnl_c[0]
+      echo "dnl: free-run period $&period s, latch clock delay $&const.dnl_clock s"
+    end
+
+    * Later slots: read the tested latch
+    let const.dnl_after = -1
+    if const.dnl_slot ge 2
+      let start = const.dnl_slot_start[const.dnl_slot]
+      let read = start + const.dnl_slot_fall[const.dnl_slot] - 10p
+      set from = "$&start"
+      set at = "$&read"
+      let dnl_first = 0
+      meas tran dnl_first when v(search_p0)=v(search_n0) rise=1 from=$from
+      meas tran dnl_f0 find v(f0) at=$at
+      meas tran dnl_f1 find v(f1) at=$at
+      meas tran dnl_f2 find v(f2) at=$at
+      meas tran dnl_f3 find v(f3) at=$at
+      let k = const.dnl_slot_k[const.dnl_slot]
+      let stage = k - 4*floor(k/4)
+      let level = dnl_f0
+      if stage eq 1
+        let level = dnl_f1
+      end
+      if stage eq 2
+        let level = dnl_f2
+      end
+      if stage eq 3
+        let level = dnl_f3
+      end
+      let const.dnl_after = level gt const.supply/2
+      if k ge 4 and k lt 8
+        let const.dnl_after = level lt const.supply/2
+      end
+      let stop_ps = const.dnl_slot_stop[const.dnl_slot]*1e12
+      let first_ps = (dnl_first - start)*1e12
+      echo "$&const.dnl_slot $&k $&stop_ps $&first_ps $&dnl_f0 $&dnl_f1 $&dnl_f2 $&dnl_f3" >> dnl.txt
+    end
+
+    * Narrow the tested boundary, widening its search interval past an end that proved wrong
+    setplot const
+    if dnl_after ge 0
+      let k = dnl_slot_k[dnl_slot]
+      let stop = dnl_slot_stop[dnl_slot]
+      let width = dnl_high[k] - dnl_low[k]
+      if width lt 4*dnl_bracket
+        let width = 4*dnl_bracket
+      end
+      if dnl_after
+        if dnl_hi_ok[k] eq 0 or stop lt dnl_hi[k]
+          let dnl_hi[k] = stop
+        end
+        let dnl_hi_ok[k] = 1
+        if dnl_lo_ok[k] eq 0 and stop le dnl_low[k]
+          let dnl_low[k] = stop - width
+        end
+      else
+        if dnl_lo_ok[k] eq 0 or stop gt dnl_lo[k]
+          let dnl_lo[k] = stop
+        end
+        let dnl_lo_ok[k] = 1
+        if dnl_hi_ok[k] eq 0 and stop ge dnl_high[k]
+          let dnl_high[k] = stop + width
+        end
+      end
+
+      * Once a boundary is done, update the sampling delay or the mean offset from it
+      if dnl_lo_ok[k] and dnl_hi_ok[k]
+        if dnl_hi[k] - dnl_lo[k] le dnl_bracket
+          let tau = dnl_c[k] - (dnl_lo[k] + dnl_hi[k])/2
+          if k eq 0
+            let dnl_tau = tau
+          end
+          if k gt 0 and k lt 8
+            let dnl_offset_sum = dnl_offset_sum + dnl_tau - tau
+            let dnl_offset_count = dnl_offset_count + 1
+          end
+        end
+      end
+    end
+    setplot const
+    let dnl_slot = dnl_slot + 1
+  end
+end
+
+let conversions = const.dnl_slot - 2
+echo "supply = $&const.supply" > dnl_figures.txt
+echo "conversions = $&conversions" >> dnl_figures.txt
+echo "dnl: $&conversions conversions"
 shell $ROOT/scripts/cpu_time
 .endc
 .end

@@ -3,26 +3,27 @@ import math
 import os
 import sys
 
-from measure.common import MeasureError, emit, read_columns, read_figures, run, value_at
-from measure.common import crossings as signal_crossings
+from measure.common import MeasureError, emit, read_figures, read_table, run
+from measure.sampler import PHASE_STATE
 
 STEPS_PER_PERIOD = 8
 STEP_PERIODS = 16
 GATE_ON_CROSSINGS = 6
 SETTLED_PERIODS = 3
 
-# Johnson pattern of the stage signs (s0, s1, s2, s3) for each fine code F
-PHASE_STATE = {
-    (1, 0, 0, 0): 0, (1, 1, 0, 0): 1, (1, 1, 1, 0): 2, (1, 1, 1, 1): 3,
-    (0, 1, 1, 1): 4, (0, 0, 1, 1): 5, (0, 0, 0, 1): 6, (0, 0, 0, 0): 7,
-}
+# Code boundaries of one ring period in the dnl bench: 0 to 7, and 0 of the next period as 8
+DNL_BOUNDARIES = 9
 
-# Columns of the dnl bench's wrdata table
-DNL_COLUMNS = ["time", "win", "p0", "n0", "f0", "f1", "f2", "f3"]
+# Conversions of the dnl bench must start from the same held state to within this
+START_SPREAD_MAX_S = 0.2e-12
 
-# Samples in the dnl bench, and how long before the next sample clock edge to read the latches
-DNL_SAMPLES = 68
-READ_AHEAD_S = 10e-12
+# The free-run codes of the measured period and the next may differ by this much, no more
+SETTLING_MAX_LSB = 0.005
+
+# A latch output must sit within this share of a rail when it is read
+LATCH_MARGIN = 0.2
+
+DNL_COLUMNS = ["slot", "boundary", "stop_ps", "first_rise_ps", "f0", "f1", "f2", "f3"]
 
 
 def figure(figures, name):
@@ -34,8 +35,8 @@ def figure(figures, name):
     return value
 
 
-def crossing_times(figures, count):
-    times = [figure(figures, f"crossing_{index}") for index in range(1, count + 1)]
+def crossing_times(figures, count, first=1):
+    times = [figure(figures, f"crossing_{index}") for index in range(first, first + count)]
     for earlier, later in zip(times, times[1:]):
         if later <= earlier:
             raise MeasureError("ring crossings are not in time order")
@@ -68,93 +69,99 @@ def first_period_error(en_rise, crossings):
     return first, settled, 100 * abs(first - settled) / settled
 
 
-def rising_crossings(times, values, level=0.0):
-    """Interpolated times at which values rise through level."""
-    return [time for time, direction in signal_crossings(times, values, level)
-            if direction > 0]
-
-
-def falling_crossings(times, values, level):
-    return [time for time, direction in signal_crossings(times, values, level)
-            if direction < 0]
-
-
-def fine_code(levels, threshold):
-    signs = tuple(1 if level > threshold else 0 for level in levels)
+def fine_code(levels, supply):
+    """Fine code F from the four phase latch outputs, which must be resolved."""
+    signs = []
+    for level in levels:
+        if level > (1 - LATCH_MARGIN) * supply:
+            signs.append(1)
+        elif level < LATCH_MARGIN * supply:
+            signs.append(0)
+        else:
+            raise MeasureError(f"latch output {level:.3g} V is not resolved")
+    signs = tuple(signs)
     if signs not in PHASE_STATE:
         raise MeasureError(f"latch outputs {signs} are not a Johnson state")
     return PHASE_STATE[signs]
 
 
-def sample_phases(sample_times, ring_crossings):
-    """Ring phase (0 to 1) of each sample, from the stage-0 rising crossings around it."""
-    phases = []
-    for moment in sample_times:
-        for earlier, later in zip(ring_crossings, ring_crossings[1:]):
-            if earlier <= moment < later:
-                phases.append((moment - earlier) / (later - earlier))
-                break
-        else:
-            raise MeasureError(f"sample at {moment:.4g} s lies outside the ring crossings")
-    return phases
+def boundary_brackets(conversions, supply):
+    """(latest stop before, earliest stop after) each code boundary, in seconds.
 
-
-def code_dnl(phases, codes):
-    """DNL of each fine code in LSB, from sampled (phase, code) pairs covering one period.
-
-    Each sample stands for the phase cell halfway to its neighbours, so uneven sample spacing
-    and a swapped pair at a code boundary (latch offset, kickback) cost no accuracy.
+    Each conversion names the boundary that it tests and lies within half a period of it, so the
+    four codes from the boundary on are after it and the four before are before it. Every boundary
+    must be bracketed, and no stop before it may come after a stop past it.
     """
-    if len(phases) != len(codes) or len(phases) < 2 * STEPS_PER_PERIOD:
-        raise MeasureError("too few samples for the fine-code DNL")
-    ordered = sorted(zip(phases, codes))
-    widths = [0.0] * STEPS_PER_PERIOD
-    pointers = [[0.0, 0.0] for _ in range(STEPS_PER_PERIOD)]
-    count = len(ordered)
-    for index, (phase, code) in enumerate(ordered):
-        before = ordered[index - 1][0]
-        after = ordered[(index + 1) % count][0]
-        widths[code] += ((after - before) % 1) / 2
-        pointers[code][0] += math.cos(2 * math.pi * phase)
-        pointers[code][1] += math.sin(2 * math.pi * phase)
-
-    # Check that the codes follow the ring phase in increasing order
-    centres = [math.atan2(y, x) / (2 * math.pi) % 1 for x, y in pointers if x or y]
-    for earlier, later in zip(centres, centres[1:] + centres[:1]):
-        if not 0 < (later - earlier) % 1 < 0.5:
-            raise MeasureError("the fine codes do not follow the ring phase")
-    return [width * STEPS_PER_PERIOD - 1 for width in widths]
-
-
-def phase_resolution(phases):
-    """Largest phase gap between neighbouring samples, in LSB."""
-    ordered = sorted(phases)
-    gaps = [later - earlier for earlier, later in zip(ordered, ordered[1:])]
-    gaps.append(ordered[0] + 1 - ordered[-1])
-    return max(gaps) * STEPS_PER_PERIOD
+    before = [[] for _ in range(DNL_BOUNDARIES)]
+    after = [[] for _ in range(DNL_BOUNDARIES)]
+    for row in conversions:
+        boundary = int(row["boundary"])
+        if boundary != row["boundary"] or not 0 <= boundary < DNL_BOUNDARIES:
+            raise MeasureError(f"no code boundary {row['boundary']}")
+        code = fine_code(row["levels"], supply)
+        if (code - boundary) % 8 < 4:
+            after[boundary].append(row["stop"])
+        else:
+            before[boundary].append(row["stop"])
+    brackets = []
+    for boundary in range(DNL_BOUNDARIES):
+        if not before[boundary] or not after[boundary]:
+            raise MeasureError(f"code boundary {boundary} is not bracketed")
+        low, high = max(before[boundary]), min(after[boundary])
+        if low >= high:
+            raise MeasureError(f"conversions around code boundary {boundary} disagree")
+        brackets.append((low, high))
+    return brackets
 
 
-def dnl_from_table(rows):
-    """Fine-code DNL from the dnl bench's table: returns (DNL list, resolution in LSB)."""
-    columns = list(zip(*rows))
-    times = list(columns[0])
-    win, p0, n0 = columns[1], columns[2], columns[3]
-    latch_outputs = columns[4:8]
-    supply = max(win)
-    if supply <= 0:
-        raise MeasureError("the sample clock never rises")
-    clock_edges = falling_crossings(times, win, supply / 2)
-    if len(clock_edges) < DNL_SAMPLES + 1:
-        raise MeasureError(f"{len(clock_edges)} sample clock edges, expected {DNL_SAMPLES + 1}")
-    clock_edges = clock_edges[:DNL_SAMPLES + 1]
-    ring = rising_crossings(times, [p - n for p, n in zip(p0, n0)])
-    codes = []
-    for moment, next_moment in zip(clock_edges, clock_edges[1:]):
-        read_moment = next_moment - READ_AHEAD_S
-        levels = [value_at(times, output, read_moment) for output in latch_outputs]
-        codes.append(fine_code(levels, supply / 2))
-    phases = sample_phases(clock_edges[:-1], ring)
-    return code_dnl(phases, codes), phase_resolution(phases)
+def code_dnl(brackets):
+    """Return (DNL of each fine code in LSB, resolution in LSB) from the boundary brackets.
+
+    The LSB is an eighth of the measured period, boundary 0 to boundary 8. The resolution is the
+    widest bracket, which bounds the error of any code width taken between bracket centres.
+    """
+    if len(brackets) != DNL_BOUNDARIES:
+        raise MeasureError(f"{len(brackets)} code boundaries, expected {DNL_BOUNDARIES}")
+    centres = [(low + high) / 2 for low, high in brackets]
+    lsb = (centres[-1] - centres[0]) / 8
+    if lsb <= 0:
+        raise MeasureError("the measured period is not positive")
+    widths = [later - earlier for earlier, later in zip(centres, centres[1:])]
+    if min(widths) <= 0:
+        raise MeasureError("code boundaries are out of order")
+    resolution = max(high - low for low, high in brackets) / lsb
+    return [width / lsb - 1 for width in widths], resolution
+
+
+def free_run_settling(crossings):
+    """Largest change of a free-run code width, in LSB, from the measured period to the next."""
+    if len(crossings) != 2 * DNL_BOUNDARIES - 1:
+        raise MeasureError(f"{len(crossings)} free-run crossings, expected {2 * DNL_BOUNDARIES - 1}")
+    for earlier, later in zip(crossings, crossings[1:]):
+        if later <= earlier:
+            raise MeasureError("free-run crossings are not in time order")
+    lsb = (crossings[8] - crossings[0]) / 8
+    widths = [later - earlier for earlier, later in zip(crossings, crossings[1:])]
+    return max(abs(widths[k + 8] - widths[k]) for k in range(8)) / lsb
+
+
+def read_conversions(path):
+    rows = read_table(path, DNL_COLUMNS)
+    conversions = []
+    for index in range(len(rows["stop_ps"])):
+        conversions.append({
+            "boundary": rows["boundary"][index],
+            "stop": rows["stop_ps"][index] * 1e-12,
+            "first_rise": rows["first_rise_ps"][index] * 1e-12,
+            "levels": [rows[name][index] for name in ("f0", "f1", "f2", "f3")],
+        })
+    return conversions
+
+
+def start_spread(conversions):
+    """Spread of the ring's first rising crossing after EN over all conversions, in seconds."""
+    moments = [row["first_rise"] for row in conversions]
+    return max(moments) - min(moments)
 
 
 def step(folder):
@@ -189,10 +196,28 @@ def gate_on(folder):
 
 
 def dnl(folder):
-    rows = read_columns(os.path.join(folder, "dnl.txt"), len(DNL_COLUMNS))
-    values, resolution = dnl_from_table(rows)
+    figures = read_figures(os.path.join(folder, "dnl_figures.txt"))
+    supply = figure(figures, "supply")
+    if supply <= 0:
+        raise MeasureError("supply is not positive")
+    conversions = read_conversions(os.path.join(folder, "dnl.txt"))
+    if len(conversions) != figure(figures, "conversions"):
+        raise MeasureError("the conversion table and its count disagree")
+    spread = start_spread(conversions)
+    if spread > START_SPREAD_MAX_S:
+        raise MeasureError(f"conversions start {spread * 1e12:.3g} ps apart")
+    free = read_figures(os.path.join(folder, "dnl_free.txt"))
+    settling = free_run_settling(crossing_times(free, 2 * DNL_BOUNDARIES - 1, first=0))
+    if settling > SETTLING_MAX_LSB:
+        raise MeasureError(f"the free-run codes still move by {settling:.3g} LSB a period")
+    values, resolution = code_dnl(boundary_brackets(conversions, supply))
     emit("dnl_max_lsb", max(abs(value) for value in values), 4)
     emit("dnl_resolution_lsb", resolution, 3)
+    for code, value in enumerate(values):
+        emit(f"dnl_code_{code}_lsb", value, 4)
+    emit("conversions", len(conversions), 3)
+    emit("start_spread_ps", spread * 1e12, 3)
+    emit("settling_lsb", settling, 3)
 
 
 BENCHES = {"step": step, "gate_on": gate_on, "dnl": dnl}

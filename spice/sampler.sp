@@ -26,6 +26,12 @@ XM4 outp outn xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 XM5 outn outp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XM6 outp outn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* Bleeders from both drains to the tail. The ring's inputs are rail to rail and often cross while
+* the latch evaluates; the side whose input has fallen then had no path to the tail, and the latch
+* stalled half-resolved for the rest of the window and kept its last decision.
+XMBL xl VDD tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, well under the input device
+XMBR xr VDD tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * precharge
 XMPL xl CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, 0.5 ns of precharge is ample
 XMPR xr CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -97,135 +97,220 @@ def test_step_without_search(tmp_path):
         ring.step(str(tmp_path))
 
 
-def uniform_samples(boundaries, count=128, offset=0.3):
-    """Phases and codes for count samples, code k starting at boundaries[k] (in periods)."""
-    phases, codes = [], []
-    for index in range(count):
-        phase = (offset + index / count) % 1
-        code = max(k for k in range(8) if (phase - boundaries[0]) % 1 >= (boundaries[k] - boundaries[0]) % 1)
-        phases.append(phase)
-        codes.append(code)
-    return phases, codes
+LSB = PERIOD / 8
+SUPPLY = 1.8
+SIGNS = {code: signs for signs, code in ring.PHASE_STATE.items()}
 
 
-def test_code_dnl_ideal():
-    print("ideal codes give zero DNL")
-    phases, codes = uniform_samples([k / 8 + 1 / 256 for k in range(8)])
-    assert max(abs(value) for value in ring.code_dnl(phases, codes)) == pytest.approx(0, abs=1e-9)
+def code_at(stop, boundaries):
+    """Fine code read at a stop, for boundaries 0 to 8 of one period."""
+    if stop < boundaries[0]:
+        return 7
+    if stop >= boundaries[8]:
+        return 0
+    return max(k for k in range(8) if stop >= boundaries[k])
 
 
-def test_code_dnl_wide_then_narrow_and_reverse():
-    print("code 3 half an LSB wide and code 4 half an LSB narrow, then the reverse")
-    boundaries = [k / 8 + 1 / 256 for k in range(8)]
-    boundaries[4] += 1 / 16
-    dnl = ring.code_dnl(*uniform_samples(boundaries))
-    assert dnl[3] == pytest.approx(0.5)
-    assert dnl[4] == pytest.approx(-0.5)
-    boundaries = [k / 8 + 1 / 256 for k in range(8)]
-    boundaries[4] -= 1 / 16
-    dnl = ring.code_dnl(*uniform_samples(boundaries))
-    assert dnl[3] == pytest.approx(-0.5)
-    assert dnl[4] == pytest.approx(0.5)
-    assert max(abs(value) for value in dnl) == pytest.approx(0.5)
+def conversion(boundary, stop, boundaries, first_rise=1.0e-9):
+    levels = [SUPPLY * sign for sign in SIGNS[code_at(stop, boundaries)]]
+    return {"boundary": boundary, "stop": stop, "first_rise": first_rise, "levels": levels}
 
 
-def test_code_dnl_wraps_at_zero():
-    boundaries = [(k / 8 + 0.96) % 1 for k in range(8)]
-    dnl = ring.code_dnl(*uniform_samples(boundaries, offset=0.0))
-    assert max(abs(value) for value in dnl) == pytest.approx(0, abs=1e-9)
-
-
-def test_code_dnl_swapped_pair_at_boundary():
-    print("a sample pair swapped across a code boundary leaves the DNL unchanged")
-    boundaries = [k / 8 + 1 / 256 for k in range(8)]
-    boundaries[4] += 1 / 16
-    phases, codes = uniform_samples(boundaries)
-    order = sorted(range(len(phases)), key=lambda index: phases[index])
-    first_five = next(position for position, index in enumerate(order) if codes[index] == 5)
-    last_four, first_five = order[first_five - 1], order[first_five]
-    codes[last_four], codes[first_five] = codes[first_five], codes[last_four]
-    dnl = ring.code_dnl(phases, codes)
-    assert dnl[3] == pytest.approx(0.5)
-    assert dnl[4] == pytest.approx(-0.5)
-
-
-def test_code_dnl_missing_code():
-    boundaries = [k / 8 + 1 / 256 for k in range(8)]
-    boundaries[3] = boundaries[4]
-    dnl = ring.code_dnl(*uniform_samples(boundaries))
-    assert dnl[3] == pytest.approx(-1.0)
-    assert dnl[2] == pytest.approx(1.0)
-
-
-def test_code_dnl_faults():
-    phases, codes = uniform_samples([k / 8 + 1 / 256 for k in range(8)])
-    reversed_codes = [(8 - code) % 8 for code in codes]
-    with pytest.raises(MeasureError):
-        ring.code_dnl(phases, reversed_codes)
-    with pytest.raises(MeasureError):
-        ring.code_dnl(phases[:10], codes[:10])
-
-
-def test_fine_code_johnson_and_invalid():
-    assert ring.fine_code([1.8, 0, 0, 0], 0.9) == 0
-    assert ring.fine_code([0, 1.8, 1.8, 1.8], 0.9) == 4
-    assert ring.fine_code([0, 0, 0, 0], 0.9) == 7
-    with pytest.raises(MeasureError):
-        ring.fine_code([1.8, 0, 1.8, 0], 0.9)
-
-
-def synthetic_table(boundaries, samples=ring.DNL_SAMPLES, sample_period=PERIOD * (1 + 1 / 64), step=5e-12):
-    """A dnl bench table: WIN falls every sample_period, the ring runs at 1 ns, F follows code."""
-    vdd = 1.8
-    start = 2.5e-9
-    edges = [start + index * sample_period for index in range(samples + 1)]
-    stop = edges[-1] + 0.3e-9
-    moments = [index * step for index in range(int(stop / step) + 1)]
-    moments += [edge + offset for edge in edges for offset in (-1e-14, 1e-14)]
+def bracketing(boundaries, below=1e-12, above=2e-12):
+    """Two conversions a boundary, one just before it and one just after."""
     rows = []
-    for moment in sorted(moments):
-        phase = (moment / PERIOD) % 1
-        p0 = 0.9 + 0.8 * math.sin(2 * math.pi * phase)
-        n0 = 0.9 - 0.8 * math.sin(2 * math.pi * phase)
-        win = 0.0 if moment >= start and (moment - start) % sample_period < sample_period / 2 else vdd
-        previous = [edge for edge in edges if edge <= moment]
-        levels = [0.0] * 4
-        if previous:
-            sample_phase = (previous[-1] / PERIOD) % 1
-            code = max(k for k in range(8) if (sample_phase - boundaries[0]) % 1 >= boundaries[k] - boundaries[0])
-            signs = {v: k for k, v in ring.PHASE_STATE.items()}[code]
-            levels = [vdd * sign for sign in signs]
-        rows.append([moment, win, p0, n0] + levels)
+    for k, moment in enumerate(boundaries):
+        rows.append(conversion(k, moment - below, boundaries))
+        rows.append(conversion(k, moment + above, boundaries))
     return rows
 
 
-def test_dnl_from_table_ideal():
-    print("synthetic vernier table with equal codes")
-    boundaries = [k / 8 + 1 / 128 for k in range(8)]
-    dnl, resolution = ring.dnl_from_table(synthetic_table(boundaries))
-    assert max(abs(value) for value in dnl) <= 0.02
-    assert resolution == pytest.approx(1 / 8, abs=0.005)
+def even_boundaries(start=2e-9):
+    return [start + k * LSB for k in range(9)]
 
 
-def test_dnl_from_table_wide_code():
-    print("synthetic vernier table with code 2 one LSB wide too many")
-    boundaries = [edge + 1 / 128 for edge in (0, 1 / 8, 2 / 8, 4 / 8, 5 / 8, 6 / 8, 7 / 8, 15 / 16)]
-    dnl, _ = ring.dnl_from_table(synthetic_table(boundaries))
-    assert dnl[2] == pytest.approx(1.0, abs=0.02)
-    assert dnl[3] == pytest.approx(0.0, abs=0.02)
-    assert dnl[6] == pytest.approx(-0.5, abs=0.02)
-
-
-def test_dnl_too_few_samples():
-    boundaries = [k / 8 + 1 / 128 for k in range(8)]
+def test_fine_code_johnson_invalid_and_unresolved():
+    assert ring.fine_code([1.8, 0, 0, 0], SUPPLY) == 0
+    assert ring.fine_code([0, 1.8, 1.8, 1.8], SUPPLY) == 4
+    assert ring.fine_code([0, 0, 0, 0], SUPPLY) == 7
     with pytest.raises(MeasureError):
-        ring.dnl_from_table(synthetic_table(boundaries, samples=40))
+        ring.fine_code([1.8, 0, 1.8, 0], SUPPLY)
+    with pytest.raises(MeasureError):
+        ring.fine_code([1.8, 0.9, 0, 0], SUPPLY)
 
 
-def test_dnl_missing_file(tmp_path):
+def test_code_dnl_even():
+    print("equal codes, brackets of 1 ps and 3 ps")
+    boundaries = even_boundaries()
+    brackets = [(moment - 0.5e-12, moment + 0.5e-12) for moment in boundaries]
+    brackets[4] = (boundaries[4] - 1.5e-12, boundaries[4] + 1.5e-12)
+    dnl, resolution = ring.code_dnl(brackets)
+    assert max(abs(value) for value in dnl) == pytest.approx(0, abs=1e-9)
+    assert resolution == pytest.approx(3e-12 / LSB)
+
+
+def test_code_dnl_wide_then_narrow_and_reverse():
+    print("code 3 a quarter LSB wide and code 4 as much narrow, then the reverse")
+    boundaries = even_boundaries()
+    boundaries[4] += 0.25 * LSB
+    dnl, _ = ring.code_dnl([(moment, moment + 1e-13) for moment in boundaries])
+    assert dnl[3] == pytest.approx(0.25)
+    assert dnl[4] == pytest.approx(-0.25)
+    assert max(abs(value) for value in dnl) == pytest.approx(0.25)
+    boundaries = even_boundaries()
+    boundaries[4] -= 0.3 * LSB
+    dnl, _ = ring.code_dnl([(moment, moment + 1e-13) for moment in boundaries])
+    assert dnl[3] == pytest.approx(-0.3)
+    assert dnl[4] == pytest.approx(0.3)
+    assert max(abs(value) for value in dnl) == pytest.approx(0.3)
+
+
+def test_code_dnl_period_sets_lsb():
+    print("a period 2% long leaves every code at zero DNL")
+    boundaries = [2e-9 + k * 1.02 * LSB for k in range(9)]
+    dnl, _ = ring.code_dnl([(moment, moment + 1e-13) for moment in boundaries])
+    assert max(abs(value) for value in dnl) == pytest.approx(0, abs=1e-9)
+
+
+def test_code_dnl_faults():
+    boundaries = even_boundaries()
+    with pytest.raises(MeasureError):
+        ring.code_dnl([(moment, moment) for moment in boundaries[:8]])
+    swapped = list(boundaries)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(MeasureError):
+        ring.code_dnl([(moment, moment) for moment in swapped])
+
+
+def test_brackets_from_conversions():
+    print("conversions 1 ps before and 2 ps after each boundary")
+    boundaries = even_boundaries()
+    boundaries[5] += 10e-12
+    brackets = ring.boundary_brackets(bracketing(boundaries), SUPPLY)
+    for (low, high), moment in zip(brackets, boundaries):
+        assert low == pytest.approx(moment - 1e-12)
+        assert high == pytest.approx(moment + 2e-12)
+    dnl, resolution = ring.code_dnl(brackets)
+    assert dnl[4] == pytest.approx(10e-12 / LSB)
+    assert dnl[5] == pytest.approx(-10e-12 / LSB)
+    assert resolution == pytest.approx(3e-12 / LSB)
+
+
+def test_brackets_from_far_stops():
+    print("stops two codes before and three codes after boundary 5")
+    boundaries = even_boundaries()
+    rows = bracketing(boundaries)
+    rows.append(conversion(5, boundaries[3] + 1e-12, boundaries))
+    rows.append(conversion(5, boundaries[8] - 1e-12, boundaries))
+    low, high = ring.boundary_brackets(rows, SUPPLY)[5]
+    assert low == pytest.approx(boundaries[5] - 1e-12)
+    assert high == pytest.approx(boundaries[5] + 2e-12)
+
+
+def test_brackets_take_the_nearest_stops():
+    boundaries = even_boundaries()
+    rows = bracketing(boundaries, below=5e-12, above=5e-12)
+    rows.append(conversion(3, boundaries[3] - 1e-12, boundaries))
+    rows.append(conversion(3, boundaries[3] + 0.5e-12, boundaries))
+    low, high = ring.boundary_brackets(rows, SUPPLY)[3]
+    assert low == pytest.approx(boundaries[3] - 1e-12)
+    assert high == pytest.approx(boundaries[3] + 0.5e-12)
+
+
+def test_brackets_faults():
+    boundaries = even_boundaries()
+    rows = [row for row in bracketing(boundaries) if not (row["boundary"] == 6 and row["stop"] > boundaries[6])]
+    with pytest.raises(MeasureError):
+        ring.boundary_brackets(rows, SUPPLY)
+
+    # a stop past the boundary that reads the code before it
+    rows = bracketing(boundaries)
+    rows.append(dict(conversion(2, boundaries[2] - 3e-12, boundaries), stop=boundaries[2] + 4e-12))
+    with pytest.raises(MeasureError):
+        ring.boundary_brackets(rows, SUPPLY)
+
+    # a conversion that reads a code three steps past the boundary it tests, but stops before it
+    rows = bracketing(boundaries)
+    rows.append(dict(conversion(1, boundaries[3] + 1e-12, boundaries), stop=boundaries[1] - 2e-12))
+    with pytest.raises(MeasureError):
+        ring.boundary_brackets(rows, SUPPLY)
+
+    rows = bracketing(boundaries)
+    rows.append(dict(conversion(9, boundaries[8], boundaries)))
+    with pytest.raises(MeasureError):
+        ring.boundary_brackets(rows, SUPPLY)
+
+
+def test_free_run_settling():
+    print("the next period's code 2 is 1 ps longer")
+    crossings = [2e-9 + k * LSB for k in range(17)]
+    for k in range(11, 17):
+        crossings[k] += 1e-12
+    assert ring.free_run_settling(crossings) == pytest.approx(1e-12 / LSB)
+    with pytest.raises(MeasureError):
+        ring.free_run_settling(crossings[:16])
+    crossings[5], crossings[6] = crossings[6], crossings[5]
+    with pytest.raises(MeasureError):
+        ring.free_run_settling(crossings)
+
+
+def write_dnl_run(folder, rows, crossings, supply=SUPPLY, count=None):
+    lines = [" ".join(ring.DNL_COLUMNS)]
+    for index, row in enumerate(rows):
+        levels = " ".join(f"{level:g}" for level in row["levels"])
+        lines.append(f"{index + 2} {row['boundary']} {row['stop'] * 1e12:.6f} "
+                     f"{row['first_rise'] * 1e12:.6f} {levels}")
+    (folder / "dnl.txt").write_text("\n".join(lines) + "\n")
+    count = len(rows) if count is None else count
+    (folder / "dnl_figures.txt").write_text(f"supply = {supply}\nconversions = {count}\n")
+    write_figures(folder / "dnl_free.txt", {f"crossing_{k}": moment for k, moment in enumerate(crossings)})
+    (folder / "cpu_time.txt").write_text("12.5\n")
+
+
+def test_dnl_files(tmp_path, capsys):
+    print("a dnl run with code 6 a fifth of an LSB short")
+    boundaries = even_boundaries()
+    boundaries[7] -= 0.2 * LSB
+    crossings = [2.1e-9 + k * LSB for k in range(17)]
+    write_dnl_run(tmp_path, bracketing(boundaries), crossings)
+    ring.dnl(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["dnl_max_lsb"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(printed["dnl_code_6_lsb"]) == pytest.approx(-0.2, rel=1e-3)
+    assert float(printed["dnl_code_7_lsb"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(printed["dnl_resolution_lsb"]) == pytest.approx(3e-12 / LSB, rel=1e-2)
+    assert float(printed["conversions"]) == 18
+
+
+def test_dnl_files_faults(tmp_path):
+    boundaries = even_boundaries()
+    crossings = [2.1e-9 + k * LSB for k in range(17)]
     with pytest.raises(MeasureError):
         ring.dnl(str(tmp_path))
-    (tmp_path / "dnl.txt").write_text("0 1.8 0.9 0.9 0 0 0\n")
+
+    # a conversion count that the table does not hold
+    write_dnl_run(tmp_path, bracketing(boundaries), crossings, count=20)
+    with pytest.raises(MeasureError):
+        ring.dnl(str(tmp_path))
+
+    # one conversion that did not start from the held state
+    rows = bracketing(boundaries)
+    rows[3]["first_rise"] += 1e-12
+    write_dnl_run(tmp_path, rows, crossings)
+    with pytest.raises(MeasureError):
+        ring.dnl(str(tmp_path))
+
+    # a free run that has not settled
+    unsettled = list(crossings)
+    unsettled[12] += 2e-12
+    write_dnl_run(tmp_path, bracketing(boundaries), unsettled)
+    with pytest.raises(MeasureError):
+        ring.dnl(str(tmp_path))
+
+    # a garbled line
+    write_dnl_run(tmp_path, bracketing(boundaries), crossings)
+    text = (tmp_path / "dnl.txt").read_text().replace("1.8", "1.8x", 1)
+    (tmp_path / "dnl.txt").write_text(text)
     with pytest.raises(MeasureError):
         ring.dnl(str(tmp_path))
 
