@@ -21,8 +21,11 @@
 *   const.tuning_gain    the tuning gain near the found Vc in Hz/V (negative)
 *   vc_search.txt        vc_v and tuning_gain_ghz_per_v, in the run folder
 *   vc_search_trials.txt one line a trial: Vc in V and frequency in GHz
-* Each trial is a 4.5 ns transient, timed over its second period. A trial that does not
-* oscillate fails its meas, which voids the run.
+* Each trial is a 4.5 ns transient timed between the second and third rising crossings of
+* P0 - N0, and a ring too slow to show three in that window is timed again over 12 ns. The search ends once
+* its trials bracket the root within 5% in frequency, or once a trial lands within 0.1% of it
+* with the root bracketed. It fails the run (ngspice exits with status 1) if a trial shows no
+* period in 12 ns, if the Vc window holds no root, or if eight trials do not end it.
 
 .param vc_search = 0.3
 .param search_on = 1
@@ -40,45 +43,110 @@ set num_threads=1
 * Keep the search state in the const plot, which outlives each transient
 setplot const
 let search_target = 1
-let search_trial = 1
+let search_trial = 0
+let search_done = 0
 let search_vc = 0.3
 let search_next = 0
 let search_gain = 0
+let search_period = 0
 let search_vc0 = 0
 let search_f0 = 0
 let search_vc1 = 0
 let search_f1 = 0
 let search_vc2 = 0
 let search_f2 = 0
+let search_fast_vc = 0
+let search_fast_f = 0
+let search_slow_vc = 0
+let search_slow_f = 0
 let vc_found = 0
 let tuning_gain = 0
 
-* Run four trials: the low end of the window, a step with a typical gain, a secant step, and a
-* secant step pushed 10 mV past the root (20 mV at least) so that the last two bracket it
-while const.search_trial le 4
+while const.search_trial lt 8
+  let const.search_trial = const.search_trial + 1
   set search_value = "$&const.search_vc"
   alterparam vc_search = $search_value
   reset
-  tran 5p 4.5n
-  meas tran search_start when v(search_p0)=v(search_n0) rise=2
-  meas tran search_stop when v(search_p0)=v(search_n0) rise=3
-  meas tran search_supply find v(search_vdd) at=1n
+
+  * Time the trial, over the long window if the short one holds fewer than three rising
+  * crossings. Count them first, because a meas that finds nothing voids the run.
+  let const.search_period = 0
+  foreach search_window 4.5n 12n
+    if const.search_period eq 0
+      tran 5p $search_window
+      meas tran search_supply find v(search_vdd) at=1n
+      let search_diff = v(search_p0) - v(search_n0)
+      let search_last = length(search_diff) - 1
+      let search_rises = pos(pos(search_diff[1,search_last]) - pos(search_diff[0,search_last - 1]))
+      let search_count = mean(search_rises)*search_last
+      if search_count gt 2.5
+        meas tran search_start when v(search_p0)=v(search_n0) rise=2
+        meas tran search_stop when v(search_p0)=v(search_n0) rise=3
+        let const.search_period = search_stop - search_start
+      end
+    end
+  end
+  if const.search_period le 0
+    echo "vc search: FAILED, trial $&const.search_trial at $search_value V shows no ring period in 12 ns"
+    quit 1
+  end
+
+  * Record the trial
   let const.search_vc2 = const.search_vc1
   let const.search_f2 = const.search_f1
   let const.search_vc1 = const.search_vc0
   let const.search_f1 = const.search_f0
   let const.search_vc0 = const.search_vc
-  let const.search_f0 = 1e-9/(search_stop - search_start)
+  let const.search_f0 = 1e-9/const.search_period
   echo "vc search: trial $&const.search_trial at $search_value V, $&const.search_f0 GHz"
   echo "$search_value $&const.search_f0" >> vc_search_trials.txt
 
-  if const.search_trial eq 1
-    let const.search_next = const.search_vc0 + (const.search_f0 - const.search_target)/1.2
+  * Narrow the bracket: the fast side is the low-Vc side
+  if const.search_f0 gt const.search_target
+    let const.search_fast_vc = const.search_vc0
+    let const.search_fast_f = const.search_f0
   else
-    let const.search_gain = (const.search_f0 - const.search_f1)/(const.search_vc0 - const.search_vc1)
-    let const.search_next = const.search_vc0 + (const.search_target - const.search_f0)/const.search_gain
+    let const.search_slow_vc = const.search_vc0
+    let const.search_slow_f = const.search_f0
   end
-  if const.search_trial eq 3
+  let search_bracket = 0
+  if const.search_fast_f gt 0 and const.search_slow_f gt 0
+    let search_bracket = 1
+  end
+
+  * Stop once both ends of the bracket are within 5%, or the trial itself is within 0.1%
+  if search_bracket eq 1 and const.search_trial ge 3
+    let search_close = 0
+    if const.search_fast_f lt 1.05*const.search_target and const.search_slow_f gt 0.95*const.search_target
+      let search_close = 1
+    end
+    if abs(const.search_f0 - const.search_target) lt 0.001*const.search_target
+      let search_close = 1
+    end
+    if search_close eq 1
+      let const.search_done = 1
+      let const.search_gain = (const.search_f0 - const.search_f1)/(const.search_vc0 - const.search_vc1)
+      break
+    end
+  end
+
+  * Take the first step with a gain steeper than the ring's mean gain from 0.3 V to the root at
+  * any corner (2.0 GHz/V at most). Above 0.3 V the frequency is convex in Vc, so the step falls
+  * short of the root and its trial fits the short window.
+  if const.search_trial eq 1
+    let const.search_gain = -2.5
+  else
+
+    * Take a secant step, or the first step's gain if the secant is flat or rising
+    let const.search_gain = (const.search_f0 - const.search_f1)/(const.search_vc0 - const.search_vc1)
+    if const.search_gain gt -0.4 or const.search_gain lt -8
+      let const.search_gain = -2.5
+    end
+  end
+  let const.search_next = const.search_vc0 + (const.search_target - const.search_f0)/const.search_gain
+
+  * Push a secant step 10 mV past the root (20 mV at least) until the root is bracketed
+  if const.search_trial ge 2 and search_bracket eq 0
     let search_sign = 1
     if const.search_next lt const.search_vc0
       let search_sign = -1
@@ -89,14 +157,32 @@ while const.search_trial le 4
     end
     let const.search_next = const.search_vc0 + search_step + 0.01*search_sign
   end
-  if const.search_next lt 0.1
-    let const.search_next = 0.1
+
+  * Keep the step inside the bracket and the window
+  if search_bracket eq 1
+    if const.search_next le const.search_fast_vc or const.search_next ge const.search_slow_vc
+      let const.search_next = const.search_fast_vc + (const.search_fast_f - const.search_target)*(const.search_slow_vc - const.search_fast_vc)/(const.search_fast_f - const.search_slow_f)
+    end
   end
-  if const.search_next gt search_supply - 0.2
-    let const.search_next = search_supply - 0.2
+  let search_low = 0.1
+  let search_high = search_supply - 0.2
+  if const.search_next lt search_low
+    let const.search_next = search_low
+  end
+  if const.search_next gt search_high
+    let const.search_next = search_high
+  end
+
+  * Give up if the window holds no root: the step would leave it from a trial at its edge
+  if abs(const.search_next - const.search_vc0) lt 1e-6
+    echo "vc search: FAILED, the ring does not reach $&const.search_target GHz between 0.1 V and VDD - 0.2 V"
+    quit 1
   end
   let const.search_vc = const.search_next
-  let const.search_trial = const.search_trial + 1
+end
+if const.search_done eq 0
+  echo "vc search: FAILED, eight trials did not close in on the root"
+  quit 1
 end
 
 * Interpolate Vc as a quadratic in frequency through the last three trials
@@ -108,6 +194,11 @@ let search_wa = (search_t - search_b)*(search_t - search_c)/((search_a - search_
 let search_wb = (search_t - search_a)*(search_t - search_c)/((search_b - search_a)*(search_b - search_c))
 let search_wc = (search_t - search_a)*(search_t - search_b)/((search_c - search_a)*(search_c - search_b))
 let const.vc_found = const.search_vc2*search_wa + const.search_vc1*search_wb + const.search_vc0*search_wc
+
+* Fall back to a straight line across the bracket if the quadratic leaves it
+if const.vc_found le const.search_fast_vc or const.vc_found ge const.search_slow_vc
+  let const.vc_found = const.search_fast_vc + (const.search_fast_f - search_t)*(const.search_slow_vc - const.search_fast_vc)/(const.search_fast_f - const.search_slow_f)
+end
 let const.tuning_gain = const.search_gain*1e9
 
 * Hand the result to the bench
