@@ -14,8 +14,10 @@ SETTLED_PERIODS = 3
 # Code boundaries of one ring period in the dnl bench: 0 to 7, and 0 of the next period as 8
 DNL_BOUNDARIES = 9
 
-# Conversions of the dnl bench must start from the same held state to within this
-START_SPREAD_MAX_S = 0.2e-12
+# Conversions of the dnl bench must start from the same held state: their first ring crossings,
+# read from 5 ps steps, scatter by about 0.2 ps, and a hold too short to settle moved them by
+# tens of picoseconds
+START_SPREAD_MAX_S = 0.5e-12
 
 # The free-run codes of the measured period and the next may differ by this much, no more
 SETTLING_MAX_LSB = 0.005

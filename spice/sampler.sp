@@ -6,12 +6,12 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} 
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 .ends
 
-* two-input NAND
-.subckt sampler_nand A B Y VDD VSS
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ larger gates load the StrongARM more than they gain
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* two-input NOR
+.subckt sampler_nor A B Y VDD VSS
+XMPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pair, twice the inverter's PMOS
+XMPB Y B n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends
 
 * sense-amplifier flip-flop, OUT = (INP > INN) at CK rising
@@ -38,9 +38,15 @@ XMPR xr CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 XMPN outn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMPP outp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
+* Buffer both outputs before the SR latch. An SR latch on outn and outp loaded them unequally by
+* the state it held, while they were still close, so the latch favoured its last decision over
+* some 30 ps of input timing.
+XBN outn outnb VDD VSS sampler_inv wn=0.5 wp=1
+XBP outp outpb VDD VSS sampler_inv wn=0.5 wp=1
+
 * SR latch and output
-XS outn qb q VDD VSS sampler_nand
-XR outp q qb VDD VSS sampler_nand
+XS outpb qb q VDD VSS sampler_nor
+XR outnb q qb VDD VSS sampler_nor
 XO qb OUT VDD VSS sampler_inv wn=0.5 wp=1 $ drives one logic pin
 .ends
 

@@ -295,7 +295,7 @@ def test_dnl_files_faults(tmp_path):
 
     # one conversion that did not start from the held state
     rows = bracketing(boundaries)
-    rows[3]["first_rise"] += 1e-12
+    rows[3]["first_rise"] += 0.6e-12
     write_dnl_run(tmp_path, rows, crossings)
     with pytest.raises(MeasureError):
         ring.dnl(str(tmp_path))
