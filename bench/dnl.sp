@@ -3,8 +3,8 @@ Ring fine-code DNL, one stop a conversion
 * falling WIN edge, reads the four phase latches and holds the ring again, as in use. The code
 * boundaries of that period are found by bisecting the stop over many conversions in one
 * transient, which pauses after each conversion while the next stop is chosen and added to the
-* WIN and EN sources. A free run and a warm-up conversion come first, because their start is from
-* the operating point rather than from the hold after a conversion. EN falls at the same time in
+* WIN and EN sources. A free run and two warm-up conversions come first, because their start is
+* from the operating point or from a longer hold rather than from the hold after a conversion. EN falls at the same time in
 * every conversion, so that each one leaves the ring in the same state.
 * VC is the searched Vc from an ideal source. The search times this same ring with its mismatch
 * switched off, and the run's mismatch returns for the conversions.
@@ -41,15 +41,19 @@ set num_threads=1
 option klu
 set max_step = 5p
 
-* Conversion timing: the measured period runs from the second to the third rising crossing of
-* stage 0 after EN. EN falls 0.4 ns after the period's end, which gives the latches time to
-* resolve. The ring's hold engages up to a nanosecond after EN falls, and the ring then runs on to
-* its held state, so EN stays low for 2 ns.
+* Conversion timing: the measured period runs from the second rising crossing of stage 0 after
+* EN to the third, or later where the ring takes longer to settle. EN falls 0.4 ns after the
+* period's end. The ring's hold engages up to 3 ns
+* after EN falls (at ss), and the ring then runs on to its held state. The first warm-up
+* conversion is held for 8 ns and timed, and every later one is held until 0.6 ns after that
+* ring stopped. The latches are read at the end of the hold, because their SR latches keep the
+* decision through the precharge and a latch near its decision point can take 0.5 ns to resolve.
 setplot const
 let supply = @vdd[dc]
 let dnl_rise = 2
 let dnl_read = 0.4n
-let dnl_hold = 2n
+let dnl_hold = 8n
+let dnl_settle = 0.6n
 let dnl_edge = 50p
 let dnl_bracket = 2.8p
 let dnl_span = 6p
@@ -77,17 +81,18 @@ let dnl_tau = 0
 let dnl_offset_sum = 0
 let dnl_offset_count = 0
 
-* Source points and slots; slot 0 is the free run and slot 1 the warm-up
-let dnl_points = 8*(dnl_tests_max + 2) + 10
+* Source points and slots; slot 0 is the free run and slots 1 and 2 the warm-ups
+let dnl_points = 8*(dnl_tests_max + 3) + 10
 let en_points = vector(dnl_points)*0
 let win_points = vector(dnl_points)*0
 let win_points[1] = supply
 let dnl_slot = 0
 let dnl_start = 100p
-let dnl_slot_start = vector(dnl_tests_max + 2)*0
-let dnl_slot_fall = vector(dnl_tests_max + 2)*0
-let dnl_slot_stop = vector(dnl_tests_max + 2)*0
-let dnl_slot_k = vector(dnl_tests_max + 2)*0
+let dnl_slot_start = vector(dnl_tests_max + 3)*0
+let dnl_slot_fall = vector(dnl_tests_max + 3)*0
+let dnl_slot_read = vector(dnl_tests_max + 3)*0
+let dnl_slot_stop = vector(dnl_tests_max + 3)*0
+let dnl_slot_k = vector(dnl_tests_max + 3)*0
 let dnl_running = 0
 let dnl_done = 0
 let dnl_after = -1
@@ -96,18 +101,18 @@ echo "slot boundary stop_ps first_rise_ps f0 f1 f2 f3" > dnl.txt
 while const.dnl_done eq 0
   setplot const
 
-  * Choose the next conversion: the free run, the warm-up, or the next test of the first open
+  * Choose the next conversion: the free run, a warm-up, or the next test of the first open
   * boundary in the order 0, 8, 1 to 7
   let k = -1
   if dnl_slot eq 0
-    let stop = (dnl_rise + 2)*1n + 50p
-    let fall = (dnl_rise + 2)*1n + dnl_read
+    let stop = 13n
+    let fall = 13n + dnl_read
   end
-  if dnl_slot eq 1
+  if dnl_slot eq 1 or dnl_slot eq 2
     let stop = dnl_c[8] + 50p
     let fall = dnl_c[8] + dnl_read
   end
-  if dnl_slot ge 2
+  if dnl_slot ge 3
     let fall = dnl_c[8] + dnl_read
     let j = 0
     while j lt 9
@@ -123,7 +128,7 @@ while const.dnl_done eq 0
       end
       let j = j + 1
     end
-    if k lt 0 or dnl_slot ge dnl_tests_max + 2
+    if k lt 0 or dnl_slot ge dnl_tests_max + 3
       let dnl_done = 1
     end
   end
@@ -191,9 +196,14 @@ while const.dnl_done eq 0
     let win_now = win_points[0,$last]
     alter @venc[pwl] = en_now
     alter @vwin[pwl] = win_now
-    let pause = dnl_start + fall + 0.1n
+    let hold = dnl_hold
+    if dnl_slot eq 0
+      let hold = 2n
+    end
+    let pause = dnl_start + fall + dnl_edge + hold - 50p
+    let dnl_slot_read[i] = pause - 10p
     set pause = "$&pause"
-    let dnl_start = dnl_start + fall + dnl_edge + dnl_hold
+    let dnl_start = dnl_start + fall + dnl_edge + hold
     if dnl_running eq 0
       let dnl_running = 1
       save search_p0 search_n0 p1 n1 p2 n2 p3 n3 f0 f1 f2 f3 ck
@@ -207,20 +217,22 @@ while const.dnl_done eq 0
       setplot $dnl_plot
     end
 
-    * Slot 0: free-run crossings of the measured period and the next, and the latches' clock delay
+    * Slot 0: free-run crossings from the second rising crossing of stage 0 over eleven periods.
+    * The measured period is the first whose code widths change by under 0.005 LSB in the next
+    * period, because at ss an alternating pattern of the stage delays takes several periods to
+    * settle after the start.
     if const.dnl_slot eq 0
       let first = const.dnl_slot_start[0]
       set from = "$&first"
-      meas tran dnl_cross when v(search_p0)=v(search_n0) rise=$&const.dnl_rise from=$from
-      let crossing = dnl_cross - first
-      let const.dnl_c[0] = crossing
-      echo "crossing_0 = $&crossing" > dnl_free.txt
+      let free = vector(89)*0
+      meas tran dnl_cross when v(search_p0)=v(search_n0) rise=2 from=$from
+      let free[0] = dnl_cross - first
       let n = 1
-      while n le 16
+      while n le 88
         let stage = n - 4*floor(n/4)
         let rising = (n - 8*floor(n/8)) lt 4
         set stage = "$&stage"
-        let after = const.dnl_c[0] + first + (n - 0.5)*125p
+        let after = free[n - 1] + first + 60p
         set from = "$&after"
         let dnl_cross = 0
         if rising
@@ -236,7 +248,37 @@ while const.dnl_done eq 0
             meas tran dnl_cross when v(p$stage)=v(n$stage) fall=1 from=$from
           end
         end
-        let crossing = dnl_cross - first
+        let free[n] = dnl_cross - first
+        let n = n + 1
+      end
+      let chosen = -1
+      let p = 0
+      while p lt 10
+        let lsb = (free[8*p + 8] - free[8*p])/8
+        let change = 0
+        let k = 0
+        while k lt 8
+          let width = free[8*p + k + 1] - free[8*p + k]
+          let next = free[8*p + k + 9] - free[8*p + k + 8]
+          if abs(next - width) gt change
+            let change = abs(next - width)
+          end
+          let k = k + 1
+        end
+        if chosen lt 0 and change lt 0.005*lsb
+          let chosen = p
+        end
+        let p = p + 1
+      end
+      if chosen lt 0
+        echo "dnl: FAILED, the free-run code widths do not settle in eleven periods"
+        quit 1
+      end
+      let const.dnl_rise = chosen + 2
+      echo "period = $&const.dnl_rise" > dnl_free.txt
+      let n = 0
+      while n le 16
+        let crossing = free[8*chosen + n]
         echo "crossing_$&n = $&crossing" >> dnl_free.txt
         if n le 8
           let const.dnl_c[n] = crossing
@@ -253,11 +295,31 @@ while const.dnl_done eq 0
       echo "dnl: free-run period $&period s, latch clock delay $&const.dnl_clock s"
     end
 
+    * Slot 1: time the ring's stop after EN falls, from the last sign change of any stage, and
+    * hold every later conversion that long
+    if const.dnl_slot eq 1
+      let fall = const.dnl_slot_start[1] + const.dnl_slot_fall[1]
+      let last = length(time) - 1
+      let moment = time[1,last]
+      let sign0 = pos(v(search_p0) - v(search_n0))
+      let sign1 = pos(v(p1) - v(n1))
+      let sign2 = pos(v(p2) - v(n2))
+      let sign3 = pos(v(p3) - v(n3))
+      let change = abs(sign0[1,last] - sign0[0,last - 1]) + abs(sign1[1,last] - sign1[0,last - 1])
+      let change = change + abs(sign2[1,last] - sign2[0,last - 1]) + abs(sign3[1,last] - sign3[0,last - 1])
+      let stopped = vecmax(moment*(change gt 0)*(moment gt fall))
+      if stopped lt fall
+        let stopped = fall
+      end
+      let const.dnl_hold = stopped - fall + const.dnl_settle
+      echo "dnl: the ring stops $&const.dnl_hold s after EN falls, with its settling"
+    end
+
     * Later slots: read the tested latch
     let const.dnl_after = -1
-    if const.dnl_slot ge 2
+    if const.dnl_slot ge 3
       let start = const.dnl_slot_start[const.dnl_slot]
-      let read = start + const.dnl_slot_fall[const.dnl_slot] - 10p
+      let read = const.dnl_slot_read[const.dnl_slot]
       set from = "$&start"
       set at = "$&read"
       let dnl_first = 0
@@ -333,7 +395,7 @@ while const.dnl_done eq 0
   end
 end
 
-let conversions = const.dnl_slot - 2
+let conversions = const.dnl_slot - 3
 echo "supply = $&const.supply" > dnl_figures.txt
 echo "conversions = $&conversions" >> dnl_figures.txt
 echo "dnl: $&conversions conversions"

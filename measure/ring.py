@@ -220,6 +220,7 @@ def dnl(folder):
     emit("conversions", len(conversions), 3)
     emit("start_spread_ps", spread * 1e12, 3)
     emit("settling_lsb", settling, 3)
+    emit("measured_period", figure(free, "period"), 3)
 
 
 BENCHES = {"step": step, "gate_on": gate_on, "dnl": dnl}

@@ -263,7 +263,9 @@ def write_dnl_run(folder, rows, crossings, supply=SUPPLY, count=None):
     (folder / "dnl.txt").write_text("\n".join(lines) + "\n")
     count = len(rows) if count is None else count
     (folder / "dnl_figures.txt").write_text(f"supply = {supply}\nconversions = {count}\n")
-    write_figures(folder / "dnl_free.txt", {f"crossing_{k}": moment for k, moment in enumerate(crossings)})
+    free = {"period": 2}
+    free.update({f"crossing_{k}": moment for k, moment in enumerate(crossings)})
+    write_figures(folder / "dnl_free.txt", free)
     (folder / "cpu_time.txt").write_text("12.5\n")
 
 
@@ -280,6 +282,7 @@ def test_dnl_files(tmp_path, capsys):
     assert float(printed["dnl_code_7_lsb"]) == pytest.approx(0.2, rel=1e-3)
     assert float(printed["dnl_resolution_lsb"]) == pytest.approx(3e-12 / LSB, rel=1e-2)
     assert float(printed["conversions"]) == 18
+    assert float(printed["measured_period"]) == 2
 
 
 def test_dnl_files_faults(tmp_path):
