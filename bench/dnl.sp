@@ -56,8 +56,12 @@ let dnl_hold = 8n
 let dnl_settle = 0.6n
 let dnl_edge = 50p
 let dnl_bracket = 2.8p
-let dnl_span = 6p
 let dnl_tests_max = 64
+
+* Search intervals. Boundary 0 is searched from the latches' clock delay, and each later one
+* around its free-run crossing less the sampling delay of a boundary already found: 8 and 2 from
+* 0, 3 from 1, and 4 to 7 from the same latch's rising boundary, because the sampling delay
+* follows the stage more than its edge. Boundary 1 gets the widest interval.
 let dnl_order = vector(9)
 let dnl_order[0] = 0
 let dnl_order[1] = 8
@@ -66,6 +70,16 @@ while j lt 9
   let dnl_order[j] = j - 1
   let j = j + 1
 end
+let dnl_ref = vector(9)*0
+let dnl_ref[3] = 1
+let dnl_ref[4] = 0
+let dnl_ref[5] = 1
+let dnl_ref[6] = 2
+let dnl_ref[7] = 3
+let dnl_span = vector(9)*0 + 8p
+let dnl_span[1] = 20p
+let dnl_span[8] = dnl_bracket
+let dnl_grow = vector(9)*0 + 8p
 
 * Boundary state: the latest stop before, the earliest stop after, and the search interval
 let dnl_lo = vector(9)*0
@@ -77,9 +91,7 @@ let dnl_high = vector(9)*0
 let dnl_prior = vector(9)*0
 let dnl_c = vector(9)*0
 let dnl_clock = 0
-let dnl_tau = 0
-let dnl_offset_sum = 0
-let dnl_offset_count = 0
+let dnl_tau = vector(9)*0
 
 * Source points and slots; slot 0 is the free run and slots 1 and 2 the warm-ups
 let dnl_points = 8*(dnl_tests_max + 3) + 10
@@ -134,22 +146,15 @@ while const.dnl_done eq 0
   end
 
   if dnl_done eq 0 and k ge 0
-    * Set a boundary's search interval when it is first tested: boundary 0 from the latches'
-    * clock delay, boundary 8 from boundary 0, and the others from the mean offset of those done
+    * Set a boundary's search interval when it is first tested
     if dnl_prior[k] eq 0
-      let centre = dnl_c[k] - dnl_tau
-      if dnl_offset_count gt 0
-        let centre = centre + dnl_offset_sum/dnl_offset_count
-      end
-      let dnl_low[k] = centre - dnl_span
-      let dnl_high[k] = centre + dnl_span
+      let reference = dnl_ref[k]
+      let centre = dnl_c[k] - dnl_tau[reference]
+      let dnl_low[k] = centre - dnl_span[k]
+      let dnl_high[k] = centre + dnl_span[k]
       if k eq 0
         let dnl_low[k] = dnl_c[0] - 4*dnl_clock
-        let dnl_high[k] = dnl_c[0] - 1.2*dnl_clock
-      end
-      if k eq 8
-        let dnl_low[k] = dnl_c[8] - dnl_tau - dnl_bracket
-        let dnl_high[k] = dnl_c[8] - dnl_tau + dnl_bracket
+        let dnl_high[k] = dnl_c[0] - 0.5*dnl_clock
       end
       let dnl_prior[k] = 1
     end
@@ -354,17 +359,14 @@ while const.dnl_done eq 0
     if dnl_after ge 0
       let k = dnl_slot_k[dnl_slot]
       let stop = dnl_slot_stop[dnl_slot]
-      let width = dnl_high[k] - dnl_low[k]
-      if width lt 4*dnl_bracket
-        let width = 4*dnl_bracket
-      end
       if dnl_after
         if dnl_hi_ok[k] eq 0 or stop lt dnl_hi[k]
           let dnl_hi[k] = stop
         end
         let dnl_hi_ok[k] = 1
         if dnl_lo_ok[k] eq 0 and stop le dnl_low[k]
-          let dnl_low[k] = stop - width
+          let dnl_low[k] = stop - dnl_grow[k]
+          let dnl_grow[k] = 2*dnl_grow[k]
         end
       else
         if dnl_lo_ok[k] eq 0 or stop gt dnl_lo[k]
@@ -372,21 +374,15 @@ while const.dnl_done eq 0
         end
         let dnl_lo_ok[k] = 1
         if dnl_hi_ok[k] eq 0 and stop ge dnl_high[k]
-          let dnl_high[k] = stop + width
+          let dnl_high[k] = stop + dnl_grow[k]
+          let dnl_grow[k] = 2*dnl_grow[k]
         end
       end
 
-      * Once a boundary is done, update the sampling delay or the mean offset from it
+      * Keep the sampling delay of a boundary once it is found
       if dnl_lo_ok[k] and dnl_hi_ok[k]
         if dnl_hi[k] - dnl_lo[k] le dnl_bracket
-          let tau = dnl_c[k] - (dnl_lo[k] + dnl_hi[k])/2
-          if k eq 0
-            let dnl_tau = tau
-          end
-          if k gt 0 and k lt 8
-            let dnl_offset_sum = dnl_offset_sum + dnl_tau - tau
-            let dnl_offset_count = dnl_offset_count + 1
-          end
+          let dnl_tau[k] = dnl_c[k] - (dnl_lo[k] + dnl_hi[k])/2
         end
       end
     end

@@ -110,6 +110,38 @@ Ring core
        longer reached VC after the driver grew.
      - Heights computed with the tracks, pad fill between close pads, a second substrate tap rail,
        and a met4 strap spanning both MIM rows.
+   * - The DNL bench fired the latches every period and stepped its samples by 1/8 LSB, so every
+       figure it gave had a resolution of 0.125 LSB to 0.133 LSB and one ss mismatch sample left a
+       0.456 LSB hole in the period that still counted. Taken one stop a conversion, with each
+       code boundary bisected, the same circuit read 0.731 LSB in ss sample 12.
+     - Latches that fire every period slow the ring by about 1.2 %, more than a finer vernier step,
+       and a sample's phase was taken from crossings that its own kick had moved.
+     - The dnl bench now takes one stop a conversion from the held state and bisects the nine code
+       boundaries of one settled period to 2.8 ps, in one transient that pauses after each
+       conversion. It prints the widest bracket as its resolution (row dnl_resolution, 0.03 LSB at
+       most) and fails a run that leaves a boundary unbracketed, starts a conversion from another
+       state, or reads a latch that has not resolved.
+   * - In ss mismatch samples the fine codes alternated long and short by up to 0.35 LSB, stages 0
+       and 2 against stages 1 and 3, while the ring's own crossings in the same samples alternated
+       by about 0.1 LSB. At ss the nominal ring also took five periods after the start to settle
+       its code widths to 0.005 LSB a period.
+     - Each stage passed the skew between its P and N edges on to the next stage with a gain near
+       -1 at ss, so a small mismatch set up an alternating skew. In ss sample 4 the pairs of stages
+       0 and 2 crossed near 1.19 V and those of 1 and 3 near 0.67 V, against 0.93 V for every stage
+       nominally. The phase latches decide on the common mode of the crossing as well as on its
+       time: with the latches' own mismatch switched off, their sampling delay still alternated
+       by 32 ps between stages in ss sample 1.
+     - The cross-coupled loads were widened from 0.6 um to 2.4 um, which ties the two edges of a
+       stage together. In a copy of ss sample 4 the two crossing levels came to 0.80 V and 1.08 V;
+       in the dnl bench the worst of six ss samples fell to 0.084 LSB (one code's sigma 0.041
+       LSB), from 0.28 LSB in the four samples that had finished before, and the ring settles
+       within its second period at ss. Vc at ss fell
+       from 0.43 V to 0.38 V.
+   * - A differential preamplifier ahead of each phase latch, tried so that the latch would see a
+       fixed common mode, kept the same alternation in ss mismatch samples.
+     - Its delay followed the input common mode, from 52 ps at 1.19 V to 104 ps at 0.66 V (ss
+       sample 4), because its tail current does; low-Vt inputs made the range 27 ps to 89 ps.
+     - Not kept. The ring was mended instead, as above.
    * - In the start_stop bench at ss the ring's first steps came out of Johnson order.
      - The conversions were 4 ns apart, and with XE1 at 1 um the hold takes about 3 ns to
        re-engage at ss.
@@ -217,6 +249,33 @@ Sampler and prescaler
      - The PA and PB latches compare Q with the slower Q1B, so their sampling delay differs by 0.4
        LSB to 0.6 LSB between rising and falling changes.
      - A separate range for each direction.
+   * - In the dnl bench, which bisects the stop of one conversion at a time, stops at the same
+       time read different codes. Pairs of conversions (one that sets the latch, then a test at
+       a fixed stop) showed that a phase latch repeated its previous decision whenever the clock
+       came within about 20 ps to 50 ps before the ring's crossing at tt: after a 0 it read 0 and
+       after a 1 it read 1.
+     - Two causes. The ring's inputs swing rail to rail and often cross while the latch
+       evaluates; once one input had fallen, that side of the StrongARM had no path to the tail,
+       and the latch could stall half-resolved (outn 1.3 V, outp 0.84 V) until the next
+       precharge, so the SR latch kept its last state. And the SR latch hung directly on outn and
+       outp loaded them by the state it held while they were still within a few hundred
+       millivolts of each other, which favoured the last decision.
+     - A bleeder from each drain node to the tail, so that both sides can always regenerate,
+       and equal inverters between outn, outp and a NOR SR latch. Pairs of conversions then read
+       the same bit after a 0 and after a 1 at every stop tried (clock 10 ps to 40 ps before the
+       crossing).
+   * - With minimum bleeders (0.42 um by 0.15 um) the phase latches' sampling delays spread by up
+       to 57 ps from latch to latch in an ss sample with only the latches' mismatch switched on.
+     - The bleeders carry current through the whole slow evaluation at ss, so their mismatch acts
+       as an offset over a long integration. Switching the latches' device groups on one at a time
+       gave the bleeders the whole spread; the input pair moved the delays by about 3 ps, the NMOS
+       of the regenerating pair by about 9 ps and its PMOS by about 1 ps.
+     - Bleeders 1 um long, which cut the spread to 10 ps. With the buffered SR latches the PB
+       outputs settle later, so two inverters were added to the halt chain (halt margin 0.88 LSB
+       at ff, from 0.54 LSB; halt delay 10.9 LSB at ss). The latches decide about 35 ps earlier
+       against the ring's crossing than before the bleeders, which moved the latency residue to
+       0.25, 0.20 and 0.07 LSB at tt, ss and ff (from -0.06, -0.11 and -0.05 LSB) and left t_p
+       at ff 0.04 LSB above its 0.8 LSB bound.
 
 Start and stop
 --------------

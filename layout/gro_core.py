@@ -12,7 +12,7 @@ SIZES = {
     # gro_cell
     "pair": (2.0, 2, 0.15),               # XM1, XM2
     "switch": (4.0, 4, 0.15),             # XM0
-    "cross": (0.6, 1, 0.15),              # XM3, XM4
+    "cross": (2.4, 2, 0.15),              # XM3, XM4
     "load": (3.5, 2, 0.35),               # XM5, XM6, low Vt
     "triode": (0.42, 1, 1.0),             # XM7, XM8
     # phase_out

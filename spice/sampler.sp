@@ -29,8 +29,8 @@ XM6 outp outn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 * Bleeders from both drains to the tail. The ring's inputs are rail to rail and often cross while
 * the latch evaluates; the side whose input has fallen then had no path to the tail, and the latch
 * stalled half-resolved for the rest of the window and kept its last decision.
-XMBL xl VDD tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, well under the input device
-XMBR xr VDD tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMBL xl VDD tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so that its mismatch moves the decision little
+XMBR xr VDD tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * precharge
 XMPL xl CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, 0.5 ns of precharge is ample
@@ -91,8 +91,8 @@ XI2 OUT o VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58
 XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as gro_cell
 XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM0 TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-XM4 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+XM3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
+XM4 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
 XM5 OUTN VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XM6 OUTP VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XM7 OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -156,7 +156,7 @@ XDS D2 D1 DSP DSN VC VDD VSS sampler_stage
 XDSO DSP D5 VDD VSS sampler_inv wn=1.5 wp=3
 XDB6 D5 CKD VDD VSS sampler_inv wn=1.5 wp=4 $ a sharp edge, so the PB latches sample as promptly after CKD as the phase latches after CK
 
-* halt delay, a second TSPC copy and eleven inverters after CKD
+* halt delay, a second TSPC copy and thirteen inverters after CKD
 XHT CKD VDD HO CKR CK VDD VSS sampler_tspc
 XHB1 HO H1 VDD VSS sampler_inv wn=0.5 wp=1
 XHB2 H1 H2 VDD VSS sampler_inv wn=0.5 wp=1
@@ -168,7 +168,9 @@ XHB7 H6 H7 VDD VSS sampler_inv wn=0.5 wp=1
 XHB8 H7 H8 VDD VSS sampler_inv wn=0.5 wp=1
 XHB9 H8 H9 VDD VSS sampler_inv wn=0.5 wp=1
 XHB10 H9 H10 VDD VSS sampler_inv wn=0.5 wp=1
-XHB11 H10 HALT VDD VSS sampler_inv wn=1 wp=2 $ drives the logic pin
+XHB11 H10 H11 VDD VSS sampler_inv wn=0.5 wp=1
+XHB12 H11 H12 VDD VSS sampler_inv wn=0.5 wp=1 $ two more after the flip-flops' buffered SR latches slowed the PB outputs
+XHB13 H12 HALT VDD VSS sampler_inv wn=1 wp=2 $ drives the logic pin
 
 * gate load on the PA clock
 XCKAL CKAB CKAL VDD VSS sampler_inv wn=0.42 wp=0.84 $ PA 0.12 LSB later at ss and 0.08 LSB at ff, for the ss mismatch samples
