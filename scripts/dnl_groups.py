@@ -35,9 +35,10 @@ WARM_UP = (10e-12, 0.35e-9)
 WIN_FALL = 1.4e-9
 NOMINAL_SPAN = (-150e-12, 50e-12)
 NOMINAL_STEPS = 12
-SAMPLE_SPAN = 40e-12
-SAMPLE_STEPS = 10
+SAMPLE_SPAN = 120e-12
+SAMPLE_STEPS = 12
 GRID = 5e-12
+REFERENCE_END = 5.6e-9
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -159,10 +160,19 @@ def wrap_cells(text, models="", shift=None):
     for group in RING_GROUPS:
         if counts[group][0] == 0:
             raise MeasureError(f"no gro_core device in group {group}")
-    if shift and not shifted:
-        raise MeasureError(f"no {shift[0]} device on {shift[1]}")
     latch_copy[0] = latch_copy[0].replace("sampler_latch ", "sampler_latch_mm ") + " MC_MM_SWITCH=0"
     latch_copy[-1] = ".ends sampler_latch_mm"
+    if shift and shift[0] == "latch":
+        for index, line in enumerate(latch_copy):
+            fields = line.split()
+            if fields[:1] == [shift[1]]:
+                gate = f"{shift[1].lower()}_shifted"
+                latch_copy[index] = " ".join([fields[0], fields[1], gate, *fields[3:]])
+                latch_copy.insert(index, f"V{shift[1]}_shift {gate} {fields[2]} {shift[2]}")
+                shifted += 1
+                break
+    if shift and not shifted:
+        raise MeasureError(f"no {shift[0]} device on {shift[1]}")
     return "\n".join([models] + latch_copy + out) + "\n", counts, members
 
 
@@ -233,9 +243,9 @@ def deck(header, config, cells, vc, sources, stop, control):
     return "\n".join(lines) + "\n"
 
 
-def ring_control(show):
+def ring_control(show, end=4.3e-9):
     nodes = " ".join(node.lower() for node in RING_NODES)
-    lines = [f"save {nodes}", "tran 5p 4.3n", "set wr_singlescale",
+    lines = [f"save {nodes}", f"tran 5p {end:.6e}", "set wr_singlescale",
              f"wrdata ring.txt {' '.join(f'v({node})' for node in nodes.split())}"]
     if show:
         lines += ["show m : delvto > delvto.txt", "show c : capacitance > caps.txt"]
@@ -502,22 +512,32 @@ def device_owner(device, members):
     return members.get(match.group(1)) if match else "outside"
 
 
+def write_once(path, content):
+    """Write a file that other runs may be reading: only if it changes, and by renaming."""
+    if os.path.exists(path) and open(path).read() == content:
+        return
+    temporary = f"{path}.{os.getpid()}"
+    with open(temporary, "w") as handle:
+        handle.write(content)
+    os.replace(temporary, path)
+
+
 class Corner:
     """One corner: the signoff run folder it copies, and the output folder."""
 
-    def __init__(self, source, out, jobs, shift=None):
+    def __init__(self, source, out, jobs, shift=None, cells_folder=None):
         self.source, self.out, self.jobs = source, os.path.abspath(out), jobs
         self.run_sp = os.path.join(source, "run.sp")
         text = open(os.path.join(source, "cells.spice")).read()
         header = deck_header(self.run_sp, 1)
         self.supply = float(re.search(r"(?m)^\.param vdd=([0-9.]+)", header).group(1))
         wrapped, self.counts, self.members = wrap_cells(text, model_copies(header), shift)
-        os.makedirs(self.out, exist_ok=True)
-        self.cells = {"bare": os.path.join(self.out, "cells.spice"),
-                      "wrapped": os.path.join(self.out, "cells_wrapped.spice")}
+        cells_folder = cells_folder or self.out
+        os.makedirs(cells_folder, exist_ok=True)
+        self.cells = {"bare": os.path.join(cells_folder, "cells.spice"),
+                      "wrapped": os.path.join(cells_folder, "cells_wrapped.spice")}
         for key, content in (("bare", text), ("wrapped", wrapped)):
-            with open(self.cells[key], "w") as handle:
-                handle.write(content)
+            write_once(self.cells[key], content)
 
     def cells_of(self, config):
         return self.cells["bare" if config == "bare" else "wrapped"]
@@ -598,13 +618,14 @@ class Corner:
                 drawn += owner == group and on != off
             print(f"dnl_groups: only_{group}: {drawn} own draws kept, every other device nominal")
 
-    def latch_boundaries(self, seed, config, real, spans, read):
+    def latch_boundaries(self, seed, config, real, spans, read, label=None, source=None):
         """Stop times at boundaries 0 to 7 found by bisection, with the ring's own waveforms
-        from ideal sources (all four latches at once) or with the running ring."""
+        from ideal sources (all four latches at once) or with the running ring. The waveforms
+        come from the mismatch-free ring unless another ring run is named."""
         vc = read_figures(os.path.join(self.out, "vc.txt"))["vc_v"]
-        times, waves = read_ring(os.path.join(self.out, "none", "seed_1"))
-        nominal = read_values(os.path.join(self.out, "none", "seed_1", "dnl.txt"), "boundary",
-                              CODES)
+        source = source or self.reference()
+        times, waves = read_ring(source)
+        nominal = read_values(os.path.join(source, "dnl.txt"), "boundary", CODES)
         nominal = [value * 1e-12 for value in nominal]
         header = deck_header(self.run_sp, seed)
         name = f"latch{'_real' if real else ''}_read_{read * 1e9:g}ns"
@@ -612,7 +633,8 @@ class Corner:
 
         def run(stops):
             trial[0] += 1
-            folder = os.path.join(self.out, name, f"{config}_seed_{seed}", f"trial_{trial[0]}")
+            folder = os.path.join(self.out, name, f"{label or config}_seed_{seed}",
+                                  f"trial_{trial[0]}")
             if real:
                 text = deck(header, config, self.cells_of(config), vc, [], stops[0],
                             latch_control(stops[0] + read + 50e-12, stops[0] + read))
@@ -654,25 +676,35 @@ class Corner:
                 highs = [spans[boundary][1] for boundary in boundaries]
                 steps = SAMPLE_STEPS if config != "none" else NOMINAL_STEPS
                 found[edge:edge + 4] = bisect(decide, lows, highs, steps)
-        folder = os.path.join(self.out, name, f"{config}_seed_{seed}")
+        folder = os.path.join(self.out, name, f"{label or config}_seed_{seed}")
         with open(os.path.join(folder, "boundaries.txt"), "w") as handle:
             for index, moment in enumerate(found):
                 handle.write(f"boundary_{index}_ps = {moment * 1e12:.4f}\n")
                 handle.write(f"ring_crossing_{index}_ps = {nominal[index] * 1e12:.4f}\n")
-        print(f"dnl_groups: {name} {config} seed {seed}: stop minus crossing "
+        print(f"dnl_groups: {name} {label or config} seed {seed}: stop minus crossing "
               + " ".join(f"{(moment - crossing) * 1e12:.2f}"
                          for moment, crossing in zip(found, nominal)) + " ps", flush=True)
         return found
 
+    def reference(self):
+        """The mismatch-free ring run long enough for the latest read of the latch decks."""
+        folder = os.path.join(self.out, "reference")
+        if not os.path.exists(os.path.join(folder, "dnl.txt")):
+            simulate(folder, deck(deck_header(self.run_sp, 1), "none", self.cells_of("none"),
+                                  self.vc(), [], None, ring_control(False, REFERENCE_END)))
+            measure_ring(folder)
+        return folder
+
     def latch(self, seeds, real, read):
         """Boundary times with only the phase latches' mismatch on, against none."""
         name = f"latch_read_{read * 1e9:g}ns"
+        self.reference()
         nominal_path = os.path.join(self.out, name, "none_seed_1", "boundaries.txt")
         if os.path.exists(nominal_path):
             nominal = [value * 1e-12 for value in read_values(nominal_path, "boundary", CODES)]
         else:
             crossings_nominal = [value * 1e-12 for value in read_values(
-                os.path.join(self.out, "none", "seed_1", "dnl.txt"), "boundary", CODES)]
+                os.path.join(self.reference(), "dnl.txt"), "boundary", CODES)]
             spans = [(moment + NOMINAL_SPAN[0], moment + NOMINAL_SPAN[1])
                      for moment in crossings_nominal]
             nominal = self.latch_boundaries(1, "none", False, spans, read)
@@ -682,6 +714,26 @@ class Corner:
         else:
             jobs = [(seed, "only_latch") for seed in seeds]
         self.parallel(lambda job: self.latch_boundaries(job[0], job[1], real, spans, read), jobs)
+
+    def latch_on_ring(self, seeds, read, config, latch_config):
+        """Boundary times of the latches on the waveforms of ring runs with mismatch."""
+        name = f"latch_read_{read * 1e9:g}ns"
+        offsets = [value - crossing for value, crossing in zip(
+            read_values(os.path.join(self.out, name, "none_seed_1", "boundaries.txt"), "boundary",
+                        CODES),
+            read_values(os.path.join(self.out, name, "none_seed_1", "boundaries.txt"),
+                        "ring_crossing", CODES))]
+
+        def one(seed):
+            source = os.path.join(self.out, config, f"seed_{seed}")
+            crossings_run = read_values(os.path.join(source, "dnl.txt"), "boundary", CODES)
+            spans = [((crossing + offset) * 1e-12 - SAMPLE_SPAN,
+                      (crossing + offset) * 1e-12 + SAMPLE_SPAN)
+                     for crossing, offset in zip(crossings_run, offsets)]
+            label = f"{latch_config}_ring_{config}"
+            self.latch_boundaries(seed, latch_config, False, spans, read, label, source)
+
+        self.parallel(one, seeds)
 
 
 # Summary
@@ -759,6 +811,9 @@ def main(argv):
     parser.add_argument("--configs", default="groups")
     parser.add_argument("--real", action="store_true", help="latch: bisect on the running ring")
     parser.add_argument("--read", type=float, default=0.4, help="latch: read delay after WIN, ns")
+    parser.add_argument("--ring", help="latch: the latches on the waveforms of this ring run")
+    parser.add_argument("--with-latch", action="store_true",
+                        help="latch --ring: with the latches' own mismatch of the same seed")
     parser.add_argument("--shift", action="append", default=[],
                         help="shift: GROUP:NODE=VOLTS, a gate offset on that group's devices")
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -783,6 +838,9 @@ def main(argv):
             if configs == ["groups"]:
                 configs = ["all"] + [f"only_{group}" for group in GROUPS]
             corner.ring(configs, seeds, False)
+        elif arguments.command == "latch" and arguments.ring:
+            corner.latch_on_ring(seeds, arguments.read * 1e-9, arguments.ring,
+                                 "only_latch" if arguments.with_latch else "none")
         elif arguments.command == "latch":
             corner.latch(seeds, arguments.real, arguments.read * 1e-9)
         else:
@@ -801,6 +859,19 @@ def shift_runs(arguments, vc):
         target, _, volts = item.partition("=")
         group, _, node = target.partition(":")
         name = re.sub(r"[^A-Za-z0-9]+", "_", item)
+        if group == "latch":
+            corner = Corner(arguments.source, arguments.out, 1, (group, node, float(volts)),
+                            os.path.join(arguments.out, "shift", name))
+            path = os.path.join(corner.out, f"latch_read_{arguments.read:g}ns", "none_seed_1",
+                                "boundaries.txt")
+            nominal = [value * 1e-12 for value in read_values(path, "boundary", CODES)]
+            spans = [(moment - SAMPLE_SPAN, moment + SAMPLE_SPAN) for moment in nominal]
+            found = corner.latch_boundaries(1, "shift", False, spans, arguments.read * 1e-9,
+                                            f"shift_{name}")
+            print(f"dnl_groups: {item}: latch boundary moves (ps) "
+                  + " ".join(f"{(value - base) * 1e12:+.2f}" for value, base in zip(found, nominal)),
+                  flush=True)
+            continue
         corner = Corner(arguments.source, os.path.join(arguments.out, "shift", name), 1,
                         (group, node, float(volts)))
         folder = os.path.join(corner.out, "run")

@@ -111,6 +111,13 @@ def test_wrapped_lines():
     assert ".subckt sampler_latch_mm INP INN CK OUT VDD VSS MC_MM_SWITCH=0" in text
 
 
+def test_latch_shift():
+    text, _, _ = groups.wrap_cells(CELLS, "", ("latch", "XM1", 0.01))
+    assert "VXM1_shift xm1_shifted INP 0.01\nXM1 xl xm1_shifted tail VSS" in text
+    with pytest.raises(MeasureError):
+        groups.wrap_cells(CELLS, "", ("latch", "XM9", 0.01))
+
+
 def test_wrap_rejects_odd_netlists():
     with pytest.raises(MeasureError):
         groups.wrap_cells(CELLS.replace("XF3 P3 N3 CK F3 VDD VSS sampler_latch\n", ""))
