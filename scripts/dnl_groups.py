@@ -500,7 +500,10 @@ def read_show(path, parameter):
             elif fields[:1] == [parameter]:
                 if len(fields) - 1 != len(names):
                     raise MeasureError(f"{path}: {parameter} and device columns differ")
-                pairs += zip(names, [float(value) for value in fields[1:]])
+                try:
+                    pairs += zip(names, [float(value) for value in fields[1:]])
+                except ValueError as error:
+                    raise MeasureError(f"{path}: {error}") from error
     if not pairs:
         raise MeasureError(f"{path}: no {parameter}")
     return pairs
@@ -532,7 +535,7 @@ class Corner:
         header = deck_header(self.run_sp, 1)
         self.supply = float(re.search(r"(?m)^\.param vdd=([0-9.]+)", header).group(1))
         wrapped, self.counts, self.members = wrap_cells(text, model_copies(header), shift)
-        cells_folder = cells_folder or self.out
+        cells_folder = os.path.abspath(cells_folder or self.out)
         os.makedirs(cells_folder, exist_ok=True)
         self.cells = {"bare": os.path.join(cells_folder, "cells.spice"),
                       "wrapped": os.path.join(cells_folder, "cells_wrapped.spice")}
@@ -710,7 +713,10 @@ class Corner:
             nominal = self.latch_boundaries(1, "none", False, spans, read)
         spans = [(moment - SAMPLE_SPAN, moment + SAMPLE_SPAN) for moment in nominal]
         if real:
-            jobs = [(1, "none")] + [(seed, "only_latch") for seed in seeds]
+            jobs = [(seed, "only_latch") for seed in seeds]
+            if not os.path.exists(os.path.join(self.out, f"latch_real_read_{read * 1e9:g}ns",
+                                                "none_seed_1", "boundaries.txt")):
+                jobs.insert(0, (1, "none"))
         else:
             jobs = [(seed, "only_latch") for seed in seeds]
         self.parallel(lambda job: self.latch_boundaries(job[0], job[1], real, spans, read), jobs)
@@ -753,6 +759,10 @@ def corner_summary(out):
     table = group_table(runs, nominal)
     seed, code, value = worst(runs["all"])
     lsb = read_figures(os.path.join(out, "none", "seed_1", "dnl.txt"))["lsb_ps"] * 1e-12
+    settling = max(read_figures(os.path.join(out, config, f"seed_{seed}", "dnl.txt"))
+                   ["settling_lsb"] for config in runs for seed in runs[config])
+    vc = read_figures(os.path.join(out, "vc.txt"))["vc_v"]
+    print(f"{out}: Vc {vc:.4f} V, largest code change to the next period {settling:.3f} LSB")
     print(f"{out}: {len(runs['all'])} seeds, nominal DNL "
           + " ".join(f"{value:+.3f}" for value in nominal)
           + f", worst |DNL| {abs(value):.3f} LSB (seed {seed}, code {code})")
@@ -868,9 +878,9 @@ def shift_runs(arguments, vc):
             spans = [(moment - SAMPLE_SPAN, moment + SAMPLE_SPAN) for moment in nominal]
             found = corner.latch_boundaries(1, "shift", False, spans, arguments.read * 1e-9,
                                             f"shift_{name}")
+            moves = [(value - base) * 1e12 for value, base in zip(found, nominal)]
             print(f"dnl_groups: {item}: latch boundary moves (ps) "
-                  + " ".join(f"{(value - base) * 1e12:+.2f}" for value, base in zip(found, nominal)),
-                  flush=True)
+                  + " ".join(f"{move:+.2f}" for move in moves), flush=True)
             continue
         corner = Corner(arguments.source, os.path.join(arguments.out, "shift", name), 1,
                         (group, node, float(volts)))

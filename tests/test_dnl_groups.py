@@ -122,7 +122,7 @@ def test_wrap_rejects_odd_netlists():
     with pytest.raises(MeasureError):
         groups.wrap_cells(CELLS.replace("XF3 P3 N3 CK F3 VDD VSS sampler_latch\n", ""))
     with pytest.raises(MeasureError):
-        groups.wrap_cells(CELLS.replace("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"))
+        groups.wrap_cells(CELLS.replace("pfet_01v8_lvt", "pfet_01v8_hvt"))
     with pytest.raises(MeasureError):
         groups.wrap_cells(CELLS.replace("X8 VSS dts1 VSS", "X8 VSS dts1 P3"))
     with pytest.raises(MeasureError):
