@@ -1,11 +1,11 @@
 Ring fine-code DNL, one stop a conversion
-* Every conversion starts the ring from its held state, stops it once in its third period with a
-* falling WIN edge, reads the four phase latches and holds the ring again, as in use. The code
-* boundaries of that period are found by bisecting the stop over many conversions in one
-* transient, which pauses after each conversion while the next stop is chosen and added to the
-* WIN and EN sources. A free run and two warm-up conversions come first, because their start is
-* from the operating point or from a longer hold rather than from the hold after a conversion. EN falls at the same time in
-* every conversion, so that each one leaves the ring in the same state.
+* Every conversion starts the ring from its held state, stops it once with a falling WIN edge,
+* reads the four phase latches and holds the ring again, as in use. The code boundaries of one
+* settled period are found by bisecting the stop over many conversions in one transient, which
+* pauses after each conversion while the next stop is chosen and added to the WIN and EN sources.
+* A free run and two warm-up conversions come first, because their start is from the operating
+* point or from a longer hold rather than from the hold after a conversion. EN falls at the same
+* time in every conversion, so that each one leaves the ring in the same state.
 * VC is the searched Vc from an ideal source. The search times this same ring with its mismatch
 * switched off, and the run's mismatch returns for the conversions.
 .include vc_search.inc
@@ -43,11 +43,11 @@ set max_step = 5p
 
 * Conversion timing: the measured period runs from the second rising crossing of stage 0 after
 * EN to the third, or later where the ring takes longer to settle. EN falls 0.4 ns after the
-* period's end. The ring's hold engages up to 3 ns
-* after EN falls (at ss), and the ring then runs on to its held state. The first warm-up
-* conversion is held for 8 ns and timed, and every later one is held until 0.6 ns after that
-* ring stopped. The latches are read at the end of the hold, because their SR latches keep the
-* decision through the precharge and a latch near its decision point can take 0.5 ns to resolve.
+* period's end. The ring's hold engages up to 3 ns after EN falls (at ss), and the ring then runs
+* on to its held state. The first warm-up conversion is held for 8 ns and timed, and every later
+* one is held until 0.6 ns after that ring stopped. The latches are read at the end of the hold,
+* because their SR latches keep the decision through the precharge and a latch near its decision
+* point can take 0.5 ns to resolve.
 setplot const
 let supply = @vdd[dc]
 let dnl_rise = 2

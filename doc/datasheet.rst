@@ -132,6 +132,64 @@ same stage-0 sign, so the prescaler sample stays matched to it, and BAD_PHASE is
    * - 0010, 0100
      - 6
 
+Layout of gro_core
+------------------
+
+gro_core is drawn by ``layout/gro_core.py`` in two facing rows: stages 0 and 1 with their
+phase_out cells in the lower row, turned through 180 degrees, and stages 2 and 3 in the upper row,
+with a dummy at each row end. Each ring connection then spans one stage and its phase_out. The
+eight ring nets run in a met3 channel between the rows, each track of the same length between its
+partner and a VSS shield. VC runs on a strap over each row, the EN driver sits beyond stage 1 and
+the 4 pF MIM decap lies beside the rows. The cell measures 96.3 um by 71.4 um.
+
+The ring nets' extracted capacitance, from ``python3 -m measure.ring_nets`` on the netlist that
+``signoff extract signoff/gro_core.toml gro_core`` writes (commit fb8b700):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To ground and supplies (fF)
+     - To other nets (fF)
+   * - P0
+     - 11.877
+     - 7.130
+     - 4.747
+   * - N0
+     - 12.013
+     - 7.021
+     - 4.993
+   * - P1
+     - 11.958
+     - 7.130
+     - 4.828
+   * - N1
+     - 12.085
+     - 7.032
+     - 5.053
+   * - P2
+     - 11.876
+     - 7.154
+     - 4.722
+   * - N2
+     - 12.013
+     - 7.146
+     - 4.867
+   * - P3
+     - 11.997
+     - 7.178
+     - 4.819
+   * - N3
+     - 12.028
+     - 7.532
+     - 4.497
+
+The largest is 1.75 % above the smallest (N1 over P2). The first drawn core put 16.84 fF to
+18.43 fF on them.
+
+.. image:: gro_core_layout.png
+
 Performance
 -----------
 

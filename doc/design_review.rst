@@ -192,3 +192,38 @@ bench, row or test that covers the finding in this tree, or says that the part i
        within about 10 ns. The datasheet states the sensitivity and the supply noise that the
        IP needs.
      - supply_step_error (supply_step bench, every corner).
+   * - T1
+     - serious
+     - The dnl bench fired the latches every period and stepped its samples by 1/8 LSB, so every
+       figure carried a resolution of 0.125 LSB to 0.133 LSB, one ss mismatch sample left a 0.456
+       LSB hole in the period and still counted, and the row was judged on tt samples whose worst
+       (0.559 LSB at ss in the sweep) sat within one step of the limit. One stop a conversion, the
+       same circuit read 0.731 LSB in ss sample 12, with one code's DNL at 0.29 LSB rms.
+     - The dnl bench takes one stop a conversion from the held state in the first period that has
+       settled and bisects all nine code boundaries of that period to 2.8 ps in one paused
+       transient. It prints its resolution and fails a run with a boundary left unbracketed, a
+       conversion started from another state or a latch read unresolved. The bisection then
+       showed that the phase latches kept their last decision, that their bleeders' mismatch
+       spread their sampling delays, and that the ring's alternating skew between stages moved
+       their decisions; the latches and the ring's cross-coupled loads were mended (see the
+       design failure log).
+     - Rows dnl, dnl_corners, dnl_resolution and dnl_resolution_mismatch; make mismatch's dnl
+       section, 30 samples a corner with one code's sigma and mean + 3 sigma, in the mismatch
+       sweep record.
+   * - T2
+     - serious
+     - Rows with samples are judged on tt samples only, so DNL and buffer tracking were never run
+       at ss or ff in sign-off.
+     - The rows dnl_corners and buffer_tracking_corners hold them at every corner without
+       mismatch.
+     - Those rows.
+   * - T7
+     - moderate
+     - The drawn ring nets carried 16.84 fF (P1) to 18.43 fF (N0), a 9 % spread and about four
+       times the device load that the cells were sized for.
+     - gro_core is drawn in two facing rows, stages 0 and 1 in one and 3 and 2 in the other, so
+       that each ring connection spans one stage and its phase_out, with every ring track of one
+       length between its partner and a VSS shield. The ring nets extract at 11.9 fF to 12.1 fF,
+       a spread of 1.8 %.
+     - ``python3 -m measure.ring_nets`` on the netlist of ``signoff extract signoff/gro_core.toml
+       gro_core``, recorded in the layout section of the datasheet.

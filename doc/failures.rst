@@ -147,6 +147,63 @@ Ring core
        re-engage at ss.
      - The bench's conversions are 7 ns apart. In use the WIN low time is at least 34 ns.
 
+Sources of the fine-code DNL spread
+-----------------------------------
+
+The spread of the fine codes over mismatch was split by switching the mismatch of one device
+group on at a time, with the same 30 seeds at each corner (``scripts/dnl_groups.py``). The first
+table is the ring alone: code widths from the crossings of each stage's P and N in a free run of
+the extracted core as it stood before the cross-coupled loads were widened, loaded by its
+prescaler and sampler. Each entry is one code's DNL sigma (the rms over the eight codes of each
+code's standard deviation) and the group's share of the total variance. The shares add up to
+more than 100 % at ss because the pair's and the Vc loads' skews add to each other there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch switched on
+     - ss
+     - tt
+     - ff
+   * - Every device
+     - 0.041 LSB
+     - 0.021 LSB
+     - 0.015 LSB
+   * - Input pair
+     - 0.034 LSB, 70 %
+     - 0.017 LSB, 65 %
+     - 0.013 LSB, 69 %
+   * - Vc loads
+     - 0.026 LSB, 40 %
+     - 0.011 LSB, 29 %
+     - 0.007 LSB, 20 %
+   * - Cross-coupled loads
+     - 0.003 LSB, 0.5 %
+     - 0.004 LSB, 3 %
+     - 0.004 LSB, 5 %
+   * - phase_out clamps
+     - 0.003 LSB, 0.6 %
+     - 0.002 LSB, 0.7 %
+     - 0.002 LSB, 2 %
+   * - Triode devices, gating switch, converters
+     - 0.002 LSB or less each
+     - 0.001 LSB or less each
+     - 0.001 LSB or less each
+   * - EN drivers, phase latches, prescaler, the rest of the core
+     - under 0.0001 LSB
+     - under 0.0001 LSB
+     - under 0.0001 LSB
+
+The ring's own crossings therefore stayed well inside the budget of 0.15 LSB a code. The codes
+that the latches took did not: in ss sample 1 the phase latches' sampling delays spread by 57 ps
+with only their own mismatch switched on (the bleeders carried all of it, see the sampler
+entries), and by 32 ps between stages with only the ring's mismatch switched on, because the
+latches' decision followed the common mode at which each stage's pair crossed. That common mode
+alternated from stage to stage with the skew described in the ring entries above, which is also
+why the worst samples alternated long and short codes with stages 0 and 2 slow and 1 and 3 fast.
+With 1 um bleeders and 2.4 um cross-coupled loads the dnl bench gives the spread recorded in the
+mismatch sweep record.
+
 Sampler and prescaler
 ---------------------
 

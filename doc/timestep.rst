@@ -1,9 +1,9 @@
 Time-step convergence
 =====================
 
-Every bench whose figure is a time is run at a maximum step at which halving the step should move
-the figure by less than 0.05 %. In the first circuit a 20 ps step made the ring 0.35 % slower
-than a 5 ps step, which put 3 LSB of false gain error on a 125 ns conversion. The table lists the
+Every bench is run at a maximum step at which halving the step moves a figure in time by less than
+0.05 % and a figure in LSB by less than 0.005 LSB. In the first circuit a 20 ps step made the ring
+0.35 % slower than a 5 ps step, which put 3 LSB of false gain error on a 125 ns conversion. The table lists the
 halving runs made so far, one line for each kind of bench. ``sh scripts/halve_step BENCH CORNER``
 repeats such a run: it copies the deck and its includes with every transient step and maximum
 step halved, and runs both.
@@ -85,3 +85,11 @@ step halved, and runs both.
      - copies of commit c974e8d with the bench and its Vc search at 2.5 ps and at 1.25 ps,
        extracted core
      - no comparison: the halved run gave no figure
+   * - fine DNL (dnl), one stop a conversion
+     - 5 ps
+     - every code's DNL moved by 0.0021 LSB at most (code 2: 0.0024 LSB and 0.0045 LSB), the
+       largest DNL 0.0059 LSB and 0.0057 LSB at tt, with every boundary bracketed to 0.4 ps
+       (resolution 0.0031 and 0.0030 LSB, 54 conversions each); the ring period 1.00003 ns in both
+     - copies of the tt run of commit fb8b700 with the bracket narrowed from 2.8 ps to 0.4 ps, the
+       bench and its Vc search at 5 ps and at 2.5 ps, extracted core
+     - met
