@@ -12,7 +12,7 @@ didring start and stop latency bench
 .param t_edge = 50p
 .param t_cycle = 7n
 .param t_arm = 1n
-.param t_readout = 1.8n
+.param t_readout = 2.8n
 .param t_clear = 1n
 .param t_first = 3n
 .param t_det = 150p
@@ -78,8 +78,10 @@ XLPB0 pb0 vdd 0 logic_load
 XLPB1 pb1 vdd 0 logic_load
 
 * Logic outputs: reset released at 1 ns, ARM falling 1 ns after each stop and rising again at
-* the readout 1.8 ns after it, with CLR high for 1 ns from the readout. The logic's CLR lasts one
-* 8 ns clock cycle. It is shortened here to keep the run short, and is on neither timed path.
+* the readout 2.8 ns after it, with CLR high for 1 ns from the readout. The readout waits for
+* HALT, which comes up to 1.8 ns after WIN falls at ss (stop latency and halt delay). The logic's
+* CLR lasts one 8 ns clock cycle. It is shortened here to keep the run short, and is on neither
+* timed path.
 VRST rst_source 0 pwl(0 0 1n 0 {1n+t_edge} {live})
 XDRST rst_source rst_n vdd 0 logic_driver
 VARM arm_source 0 pwl(0 0 1n 0 {1n+t_edge} {live}

@@ -14,8 +14,9 @@ WAVE_COLUMNS = [
 
 CONVERSIONS = 7
 
-# The latch outputs are read this long after each stop, after HALT and before the readout.
-READ_DELAY_S = 1.7e-9
+# The latch outputs are read this long after each stop, after HALT and before the bench's
+# readout at 2.8 ns.
+READ_DELAY_S = 2.7e-9
 
 # A decision this close to a ring crossing may go either way, because the latches differ by a
 # picosecond or so; each bracket is widened by it.

@@ -9,7 +9,7 @@ STEP = 125e-12
 SUPPLY = 1.8
 RAMP = 40e-12
 GRID = 2e-12
-CYCLE = 4e-9
+CYCLE = 7e-9
 FIRST = 3e-9
 DETECT_DELAY = 150e-12
 STOP_LATENCY = 300e-12
@@ -48,7 +48,7 @@ def sample(points, times):
 
 
 def write_run(folder, start_latency=None, header=None, conversions=7, idle=-2e-8, corrupt=None,
-              clock_width=2e-9):
+              clock_width=3.8e-9, halt_delay=800e-12):
     """Write the bench's two files for an ideal ring and ideal latches.
 
     start_latency gives DET to the first ring step of each conversion.
@@ -60,12 +60,12 @@ def write_run(folder, start_latency=None, header=None, conversions=7, idle=-2e-8
         opening = FIRST + index * CYCLE
         detect = opening + DETECT_DELAY
         stop = detect + INTERVALS[index]
-        halt = stop + 800e-12
+        halt = stop + halt_delay
         changes["v(win)"] += [(opening, SUPPLY), (stop, 0.0)]
         changes["v(det)"] += [(detect, SUPPLY), (detect + 1e-9, 0.0)]
         changes["v(en)"] += [(detect + 200e-12, SUPPLY), (halt + 50e-12, 0.0)]
         changes["v(ck)"] += [(stop + 230e-12, SUPPLY), (stop + clock_width, 0.0)]
-        changes["v(halt)"] += [(halt, SUPPLY), (stop + 2.3e-9, 0.0)]
+        changes["v(halt)"] += [(halt, SUPPLY), (stop + clock_width + 0.3e-9, 0.0)]
 
         # ring steps in Johnson order until EN falls, then the held state again
         signs = [1, -1, -1, -1]
@@ -172,6 +172,18 @@ def test_garbled_value(tmp_path):
 
 def test_missing_conversion(tmp_path):
     write_run(tmp_path, conversions=6)
+    with pytest.raises(MeasureError):
+        start_stop.measure(tmp_path)
+
+
+def test_slow_halt_before_readout(tmp_path):
+    # HALT 1.8 ns after the stop, as at ss, still comes before the outputs are read
+    write_run(tmp_path, halt_delay=1.8e-9)
+    start_stop.measure(tmp_path)
+
+
+def test_halt_after_readout(tmp_path):
+    write_run(tmp_path, halt_delay=2.75e-9)
     with pytest.raises(MeasureError):
         start_stop.measure(tmp_path)
 
