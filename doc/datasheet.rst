@@ -4,8 +4,8 @@ didring datasheet
 didring measures the interval from a detected pulse (DET rising) to the close of the ranging
 window (WIN falling) and returns a 10-bit code with a 125 ps LSB, so the full scale is 128 ns.
 The converter is a gated ring oscillator of four pseudo-differential stages. It is held in a known
-phase state while idle, starts on DET and stops just after WIN falls, so it draws its running
-current only while an interval is measured.
+phase state while idle, starts on DET and stops just after WIN falls. Held, it still draws more
+than half of its running current (see Performance).
 
 Operation
 ---------
@@ -15,12 +15,14 @@ start flip-flop, whose output EN releases the ring and the prescaler together. T
 through eight phase states per 1 ns period. Its stage-0 converter clocks a divide-by-four
 prescaler, and the prescaler's Q1 output clocks two six-bit counters in the logic.
 
-Both timing edges stay on transistors. DET and WIN pass identical input stages into identical
-set-only flip-flops: the start flip-flop, gated by WIN and by ARM from the logic, and its copy,
-which WIN falling sets. The copy drives the sample clock CK through a replica of the ring's EN
-drivers, and the start path carries a copy of a ring stage on VC, so the ring's first transition
-comes one LSB after the start-equivalent of the sampling instant at every corner and the code is
-the truncated interval.
+Both timing edges stay on transistors. DET and WIN each pass an input inverter into a set-only
+flip-flop of one design: the start flip-flop, gated by WIN and by ARM from the logic, and its copy,
+which WIN falling sets. DET passes one inverter more, so that both flip-flop clocks rise through a
+PMOS. The copy drives the sample clock CK through a replica of gro_core's EN drivers scaled by
+three for CK's load, and the start path carries a copy of a ring stage on VC. The two paths are not
+copies of each other: the stage copy is sized so that the ring's first transition comes one LSB
+after the start-equivalent of the sampling instant, within the latency residue (+0.25 LSB at tt,
++0.20 at ss, +0.07 at ff), so the code is the truncated interval.
 
 When WIN falls, CK rises and the four phase latches and the first pair of prescaler latches (PA)
 sample at once. A second pair (PB) samples a delay D later, and HALT follows after the halt
@@ -193,7 +195,7 @@ The largest is 1.75 % above the smallest (N1 over P2). The first drawn core put 
 Performance
 -----------
 
-The figures below are from the sign-off step of ``.ci/run`` on commit 23b401a, at the corner's
+The figures below are from the sign-off step of ``.ci/run`` on commit bb6c3dc, at the corner's
 searched Vc. gro_core is the drawn core, extracted with capacitance only; the buffer, start_stop,
 prescaler and sampler are schematics with estimated wire loads. The corners are tt (1.80 V, 27 C),
 ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
@@ -205,60 +207,97 @@ ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
      - tt
      - ss
      - ff
-   * - Vc for a 1.000 ns period (V)
-     - 0.642
-     - 0.334
-     - 0.974
-   * - Tuning gain (GHz/V)
-     - -1.61
-     - -1.94
-     - -1.31
-   * - Mean fine step, Vc through the buffer (ps)
-     - 124.97
-     - 124.99
-     - 124.90
-   * - First period error after gate-on (%)
-     - 0.20
-     - 1.50
-     - 1.31
+   * - Largest fine DNL, dnl bench, resolution 0.020 to 0.022 LSB (LSB)
+     - 0.012
+     - 0.010
+     - 0.015
    * - Buffer phase margin, worst of nine Vc points (deg)
      - 65.2
      - 67.0
      - 61.5
    * - Active power of the IP while converting (mW)
-     - 4.48
-     - 3.45
-     - 5.62
+     - 4.05
+     - 3.17
+     - 5.13
    * - Code minus the DET-to-WIN interval, windows of 9.3 ns, 2.6 ns and 0.3 ns (LSB)
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - Code error of a full-scale conversion per mV of a supply step (LSB/mV)
-     - 1.40
-     - 1.50
-     - 1.29
+     - 1.31
+     - 1.55
+     - 1.07
    * - Ring period change per mV of VDD at fixed Vc (%)
-     - -0.153
-     - -0.172
-     - -0.136
+     - -0.140
+     - -0.176
+     - -0.111
    * - Smallest sampling margin against its bound (LSB)
+     - 0.46
+     - 0.23
+     - 0.04
+   * - Latency residue (LSB)
+     - +0.25
+     - +0.20
+     - +0.07
+
+The step and gate_on benches run at both ends of the temperature range at each corner's process,
+supply and R and C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, -40 C
+     - tt, 85 C
+     - ss, -40 C
+     - ss, 85 C
+     - ff, -40 C
+     - ff, 85 C
+   * - Vc for a 1.000 ns period (V)
+     - 0.751
+     - 0.722
+     - 0.381
+     - 0.384
+     - 1.152
+     - 1.122
+   * - Tuning gain (GHz/V)
+     - -1.34
+     - -1.20
+     - -1.83
+     - -1.59
+     - -1.01
+     - -0.89
+   * - Mean fine step, Vc through the buffer (ps)
+     - 124.99
+     - 124.98
+     - 124.98
+     - 124.95
+     - 125.00
+     - 124.98
+   * - First period error after gate-on (%)
+     - 0.32
+     - 0.83
+     - 0.94
+     - 2.37
+     - 1.77
      - 0.40
-     - 0.72
-     - 0.15
 
 The code is the interval truncated to whole LSB: a 0.3 ns window reads 2 at tt. The worst code
 error against the ring's own transitions is 1 LSB at every corner, from stops that land within the
 phase latches' aperture.
 
 A supply step within a conversion is not followed by the replica loop, so it moves the code. From
-the table, 1 LSB at full scale needs the supply to stay within about 0.7 mV over the 128 ns of a
+the table, 1 LSB at full scale needs the supply to stay within about 0.65 mV over the 128 ns of a
 conversion at ss, above the Vc buffer's bandwidth of about 5 MHz. The Vc decap returned to VDD
 instead of VSS made no difference to a 2 mV step (3.08 LSB either way at tt, schematic core),
 because the buffer pulls Vc back within about 10 ns, so it stays returned to VSS.
 
-The held ring draws an idle current of about 0.8 mA at tt, because the tails of three stages stay
-on to hold every node near its running level, start_stop's copy of a ring stage draws about
-90 uA more, and the sampler's copy in the PB delay about 240 uA (sampler bench, hold current). The Vc buffer draws 144 uA at tt.
+The IP does not draw its running current only while it measures. The held ring keeps the tails
+of three stages on, to hold every node near its running level; it was read as about 0.8 mA at tt
+before the ring's last resizing and has not been measured since. The start_stop bench reads
+195 uA for start_stop, armed and idle, most of it its copy of a ring stage; the sampler bench reads a hold current of 198 uA, most of it the ring-stage copy in the PB delay;
+the Vc buffer draws 144 uA at tt. The whole IP's idle current has not yet been measured in one
+run; from these block figures it is about 1.3 mA at tt, against about 2.2 mA while converting.
 
 Error budget
 ------------
@@ -274,7 +313,9 @@ listed with the bench that gave them. The rest wait for the model and the noise 
      - Measured
    * - Ring and latch mismatch, as fine DNL
      - 0.05 LSB and 0.02 LSB
-     - 0.263 LSB DNL at worst over 16 samples (dnl, tt, extracted core); not separated yet
+     - one code's DNL sigma 0.024 LSB (tt), 0.045 LSB (ss), 0.021 LSB (ff) over 30 samples a
+       corner, worst 0.131 LSB (make mismatch, dnl, commit fb8b700, extracted core); the shares of
+       the ring, its loads and the latches are in the design failure log
    * - Buffer offset through the tuning gain
      - 5 mV, 1.0% of the step
      - 3 sigma offset 4.0 mV (buffer_track, 30 samples, tt), 0.64% at the tt gain of 1.61 GHz/V
