@@ -480,6 +480,13 @@ Testbenches
      - With the extracted core and a 5 ps step it takes about 24 CPU-minutes, and on a loaded
        machine it passed the bench's 30-minute limit.
      - The limit is 120 minutes for convert_long and 60 minutes for convert.
+   * - The start_stop bench gave no value at ss in a fresh-clone run of ``.ci/run``: HALT came
+       1.76 ns after WIN fell, after the bench read the latches at 1.7 ns.
+     - The halt chain had been lengthened by two inverters for the buffered phase latches, and the
+       bench's readout was still timed for the shorter chain.
+     - The bench's readout (ARM rising, CLR) is 2.8 ns after the stop and the latches are read at
+       2.7 ns; the measurement's tests hold a HALT at 1.8 ns and fail one at 2.75 ns. Latency
+       residue at ss +0.20 LSB on commit bb6c3dc.
 
 Build
 -----
