@@ -1,4 +1,5 @@
 * didring sampler
+.include gro_cell.sp
 
 * inverter
 .subckt sampler_inv A Y VDD VSS wn=0.5 wp=1
@@ -86,19 +87,6 @@ XI1 OUT o VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 XI2 OUT o VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends
 
-* ring stage, a copy of gro_cell with its gating switch held on
-.subckt sampler_stage INP INN OUTP OUTN VC VDD VSS
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as gro_cell
-XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM0 TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-XM4 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-XM5 OUTN VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XM6 OUTP VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XM7 OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XM8 OUTP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends
-
 * gate loads of one prescaler output: two latch inputs, the Johnson feedback input and a logic pin
 .subckt sampler_qload A VDD VSS
 XL1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -152,7 +140,7 @@ XDB1 DQ D1 VDD VSS sampler_inv wn=1 wp=2 $ as Q1B
 XDB2 D1 D2 VDD VSS sampler_inv wn=0.5 wp=1
 * Like a ring stage, the copy draws its Vc load's current at all times, about 0.23 mA. Gating its
 * tail with CK would leave CKD high while idle.
-XDS D2 D1 DSP DSN VC VDD VSS sampler_stage
+XDS D2 D1 DSP DSN VC VDD VDD VSS gro_cell $ a ring stage itself, its gating switch held on, so it follows every resizing
 XDSO DSP D5 VDD VSS sampler_inv wn=1.5 wp=3
 XDB6 D5 CKD VDD VSS sampler_inv wn=1.5 wp=4 $ a sharp edge, so the PB latches sample as promptly after CKD as the phase latches after CK
 
