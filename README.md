@@ -42,7 +42,9 @@ event, so no boundary between the three fields can cause a large error.
 ## Results
 
 The figures below come from `.ci/run` in a fresh clone of commit bb6c3dc with an empty home
-folder, on 8 cores (2026-12-22), unless a row names another run. gro_core is drawn by
+folder, on 8 cores (2026-12-22), unless a row names another run. A second fresh-clone run, of
+commit 1d71be3 (the PB delay's ring stage placed as a gro_cell instance instead of a hand copy),
+gave every sign-off figure below unchanged in 31.8 minutes. gro_core is drawn by
 `layout/gro_core.py` and every bench simulates its extracted netlist (capacitance only); vc_buffer,
 start_stop, prescaler and sampler are schematics with estimated wire loads. Every block is
 transistors, and the logic runs in ngspice through d_cosim. signoff/gro_core.toml ends SIGNOFF
