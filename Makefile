@@ -1,7 +1,5 @@
 # didring build, tests and sign-off
 
-SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim/didring_ctrl.so
 RTL := rtl/didring_ctrl.sv rtl/didring_ctrl_cosim.sv
 
@@ -46,11 +44,20 @@ layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/gds/gro_core.gds doc/gro_core_layout.png 640
 
 # Sign off every configuration, then print what is still open
+# gro_core's short sign-off runs beside didring's long one, which streams its progress, and its
+# log is printed once both are done.
 signoff: cosim layout
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  echo "signoff: $$config"; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	echo "signoff: signoff/gro_core.toml, in the background"; \
+	( signoff run signoff/gro_core.toml > build/logs/signoff_gro_core.log 2>&1; \
+	  echo $$? > build/logs/signoff_gro_core.status ) & \
+	echo "signoff: signoff/didring.toml"; \
+	signoff run signoff/didring.toml || status=1; \
+	wait; \
+	echo "signoff: signoff/gro_core.toml"; \
+	cat build/logs/signoff_gro_core.log; \
+	[ "$$(cat build/logs/signoff_gro_core.status)" = 0 ] || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

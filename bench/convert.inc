@@ -33,7 +33,7 @@ RWIN win_source win 50
 set num_threads=1
 
 * Run the conversions
-save v(vdd) v(xdut.en) v(win) v(det) v(valid) v(ovf) v(nohit) v(xdut.ck) i(VDD)
+save v(vdd) v(xdut.en) v(win) v(det) v(arm) v(valid) v(ovf) v(nohit) v(xdut.ck) i(VDD)
 + v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 tran 5p $tstop 0 $max_step
@@ -71,6 +71,18 @@ while k le $windows
     echo "ivdd = $&ivdd" >> convert_figures.txt
   end
   let k = k + 1
+end
+
+* Take the idle current while armed, from ARM rising after the first readout to the next window
+if $windows ge 2
+  meas tran t_armed when v(arm)=half rise=2
+  meas tran t_next when v(win)=half rise=2
+  let from = t_armed + 1n
+  let to = t_next - 0.2n
+  meas tran iidle avg i(VDD) from=$&from to=$&to
+  echo "idle_from = $&from" >> convert_figures.txt
+  echo "idle_to = $&to" >> convert_figures.txt
+  echo "iidle = $&iidle" >> convert_figures.txt
 end
 
 * Write the stage voltages for the ring count

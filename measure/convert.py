@@ -8,6 +8,9 @@ LSB = 125e-12
 STAGES = 4
 HYSTERESIS = 0.05
 
+# The idle current is averaged over at least this much of the armed wait
+IDLE_SPAN_MIN_S = 5e-9
+
 
 def zero_crossings(times, values, hysteresis=HYSTERESIS):
     """Times of the zero crossings of a differential signal, each confirmed by leaving a band."""
@@ -82,6 +85,22 @@ def compute(folder, windows):
     if power <= 0:
         raise common.MeasureError(f"supply power {power} mW is not positive")
     common.emit("active_power_mw", power)
+    if windows >= 2:
+        common.emit("idle_current_ua", idle_current(figures))
+
+
+def idle_current(figures):
+    """Supply current in uA while armed and waiting for the second window."""
+    missing = [name for name in ("iidle", "idle_from", "idle_to") if name not in figures]
+    if missing:
+        raise common.MeasureError(f"missing figures: {', '.join(missing)}")
+    span = figures["idle_to"] - figures["idle_from"]
+    if span < IDLE_SPAN_MIN_S:
+        raise common.MeasureError(f"the armed wait of {span * 1e9:.2f} ns is too short to average")
+    current = -figures["iidle"] * 1e6
+    if current <= 0:
+        raise common.MeasureError(f"idle current {current} uA is not positive")
+    return current
 
 
 def main(argv):

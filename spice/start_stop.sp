@@ -97,7 +97,7 @@ XSTAGE sp sn sop son VC VDD VDD VSS gro_cell
 XSO sop so VDD VSS start_stop_inv wn=1.5 wp=3 $ its threshold sets the share of the delay that the Vc load holds
 
 * EN driver, with Q loaded as the CK driver loads its copy
-XEB so EN VDD VSS start_stop_inv wn=2 wp=6 $ 8 um of gro_core's EN drivers, rise favoured
+XEB so EN VDD VSS start_stop_inv wn=2 wp=6 $ into gro_core's EN drivers, 57 um of gate (XE1 and XE2), rise favoured
 XEP q qpad VDD VSS start_stop_inv wn=1 wp=2 $ pads Q to the 9 um that XCA puts on QC
 
 * other loads of EN, driven from the latch's other side so they stay off the timed edge

@@ -64,13 +64,16 @@ def test_read_code_rejects_midlevel():
         convert.read_code([0.9] + [0] * 9, 1.8)
 
 
-def write_run(folder, codes, intervals, steps_start, ivdd=-1e-3, extra=""):
+def write_run(folder, codes, intervals, steps_start, ivdd=-1e-3, extra="",
+              idle=(-1.3e-3, 80e-9, 90e-9)):
     times, stages = square_ring(steps_start, 120, 20e-9)
     with open(folder / "convert_waves.txt", "w") as handle:
         for index, time in enumerate(times):
             row = [time] + [stage[index] for stage in stages]
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     lines = ["vdd = 1.8", f"ivdd = {ivdd}"]
+    if idle is not None:
+        lines += [f"iidle = {idle[0]}", f"idle_from = {idle[1]}", f"idle_to = {idle[2]}"]
     for window, (code, interval) in enumerate(zip(codes, intervals), 1):
         lines += [f"w{window}_t_en = {steps_start}",
                   f"w{window}_t_stop = {steps_start + interval}",
@@ -120,3 +123,35 @@ def test_worst_window_either_order(tmp_path, capsys):
         out = capsys.readouterr().out
         assert "code_error_lsb = 3\n" in out
         assert "latency_offset_lsb = 3\n" in out
+
+
+def test_idle_current_known_answer(tmp_path, capsys):
+    write_run(tmp_path, [20, 20], [20.5 * STEP, 20.5 * STEP], 1e-9, ivdd=-2e-3)
+    convert.compute(str(tmp_path), 2)
+    out = capsys.readouterr().out
+    assert "idle_current_ua = 1300\n" in out
+    assert "active_power_mw = 3.6\n" in out
+
+
+def test_idle_current_only_with_two_windows(tmp_path, capsys):
+    write_run(tmp_path, [20], [20.5 * STEP], 1e-9, idle=None)
+    convert.compute(str(tmp_path), 1)
+    assert "idle_current_ua" not in capsys.readouterr().out
+
+
+def test_idle_current_missing(tmp_path):
+    write_run(tmp_path, [20, 20], [20.5 * STEP, 20.5 * STEP], 1e-9, idle=None)
+    with pytest.raises(common.MeasureError):
+        convert.compute(str(tmp_path), 2)
+
+
+def test_idle_current_short_span(tmp_path):
+    write_run(tmp_path, [20, 20], [20.5 * STEP, 20.5 * STEP], 1e-9, idle=(-1.3e-3, 80e-9, 83e-9))
+    with pytest.raises(common.MeasureError):
+        convert.compute(str(tmp_path), 2)
+
+
+def test_idle_current_wrong_sign(tmp_path):
+    write_run(tmp_path, [20, 20], [20.5 * STEP, 20.5 * STEP], 1e-9, idle=(1.3e-3, 80e-9, 90e-9))
+    with pytest.raises(common.MeasureError):
+        convert.compute(str(tmp_path), 2)
