@@ -15,14 +15,22 @@ start flip-flop, whose output EN releases the ring and the prescaler together. T
 through eight phase states per 1 ns period. Its stage-0 converter clocks a divide-by-four
 prescaler, and the prescaler's Q1 output clocks two six-bit counters in the logic.
 
-Both timing edges stay on transistors. DET and WIN each pass an input inverter into a set-only
-flip-flop of one design: the start flip-flop, gated by WIN and by ARM from the logic, and its copy,
-which WIN falling sets. DET passes one inverter more, so that both flip-flop clocks rise through a
-PMOS. The copy drives the sample clock CK through a replica of gro_core's EN drivers scaled by
-three for CK's load, and the start path carries a copy of a ring stage on VC. The two paths are not
-copies of each other: the stage copy is sized so that the ring's first transition comes one LSB
-after the start-equivalent of the sampling instant, within the latency residue (+0.25 LSB at tt,
-+0.20 at ss, +0.07 at ff), so the code is the truncated interval.
+Both timing edges stay on transistors, and the start and stop paths are matched by sizing, not
+built as copies of each other. DET passes two inverters and WIN one into a set-only flip-flop of
+one design, so that both flip-flop clocks rise through a PMOS into equal loads. The start
+flip-flop is gated by WIN and by ARM from the logic, and its copy is set by WIN falling. Their
+outputs Q and QC each carry 9 um of gate. From Q the start path runs through two inverters, a
+copy of a ring stage on VC, one more inverter and the EN driver into gro_core's EN drivers (57 um
+of gate) and on to stage 1's gating switch. From QC the stop path runs through an inverter, a driver
+at three times the EN driver's widths and a replica of gro_core's EN drivers at three times their
+widths to CK, and then through the phase latches' decision. CK carries about five times ENI's
+gate width (21 um of latch, clock-inverter and delay-path gates, against stage 1's 4 um switch)
+and 10 fF of wire against 4 fF. The stage copy rises on its Vc load's current as the ring's steps
+do, so its delay follows the LSB over corners, and its output inverter's threshold sets the share
+of the delay that the Vc load holds. It is sized so that the ring's first transition comes one
+LSB after the start-equivalent of the sampling instant. What is left is the latency residue,
+held within 0.5 LSB at tt, ss and ff, at both ends of the temperature range and in mismatch (see
+Performance), so the code is the truncated interval.
 
 When WIN falls, CK rises and the four phase latches and the first pair of prescaler latches (PA)
 sample at once. A second pair (PB) samples a delay D later, and HALT follows after the halt
