@@ -81,15 +81,13 @@ let win_start = 3.5e-9
 let win_second = 0
 let stop_time = 0
 
-* Both transients step at 10 ps, which is short of the 0.05% convergence rule. At tt a 5 ps step
-* moved step_ps from 127.3 to 127.2 and margin_min_lsb from 0.189 to 0.146 (tp_lsb from 1.173 to
-* 0.946), because a few stops fell on the other side of a latch's decision point, at 1.9 times
-* the CPU time. With 16 stops a train the same check moved margin_min_lsb from 0.373 to 0.398.
+* Both transients step at 5 ps. At ff, 85 C, 10 ps left the prescaler's edges 3 ps late and
+* margin_min_lsb 0.026 LSB low; 2.5 ps moves it by 0.001 LSB.
 
 * measure the idle supply currents before the first stop, then the ring period under stops
 * 2 ns apart, because every stop kicks the ring and lengthens its mean period
 save v(search_p0) v(search_n0) v(vdd) i(vdds) i(vddp)
-tran 10p 20.6n
+tran 5p 20.6n
 let s0 = v(search_p0) - v(search_n0)
 meas tran supply_v find v(vdd) at=2n
 meas tran sampler_a avg i(vdds) from=2.5n to=6.5n
@@ -126,7 +124,7 @@ save v(search_p0) v(search_n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(q1) v(q2) v
 save v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1)
 save v(xdut.xsamp.xpb0.outp) v(xdut.xsamp.xpb0.outn) v(xdut.xsamp.xpb1.outp) v(xdut.xsamp.xpb1.outn)
 set value = "$&const.stop_time"
-tran 10p $value
+tran 5p $value
 let s0 = v(search_p0) - v(search_n0)
 let s1 = v(p1) - v(n1)
 let s2 = v(p2) - v(n2)
