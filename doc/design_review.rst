@@ -227,3 +227,49 @@ bench, row or test that covers the finding in this tree, or says that the part i
        a spread of 1.8 %.
      - ``python3 -m measure.ring_nets`` on the netlist of ``signoff extract signoff/gro_core.toml
        gro_core``, recorded in the layout section of the datasheet.
+   * - T3
+     - serious
+     - No bench reached slow-hot or fast-cold. At ss, 1.62 V, 85 C the first period was 2.92 % off
+       on the extracted core against 3 %, the Vc search failed at tt and ff at -40 C, and the
+       project's timing rows had never run at the temperature ends.
+     - The Vc search keeps its trials where it can time them. After the ring's resizing for the
+       fine DNL, the first period's worst is 2.37 % at ss, 85 C. Every block's shortest bench ran
+       at -40 C and 85 C at tt, ss and ff (see Crossed corners). The temperature ends weaken the
+       sampling margins (tt at 85 C has the least slack after ff) and move the latency residue
+       (at ss, 85 C), so those rows run at both ends. The Vc buffer's rows and bias start-up keep their
+       worst figures at the locked corners, and keep their corners.
+     - mean_step and first_period at both ends of every corner; sampler_margin, sampler_code
+       and latency_residue at both ends of every corner.
+   * - T5
+     - serious
+     - The start and stop paths were said to match by construction, while DET passes two
+       inverters and WIN one and a ring-stage copy tuned at three corners takes up the rest.
+     - The datasheet states how the match is made, stage by stage and load by load. The residue
+       is held at both temperature ends and across mismatch at ss and ff.
+     - latency_residue at both ends of every corner, latency_residue_mismatch, and the
+       start_stop section of the mismatch sweep record (30 samples at each of ss and ff).
+   * - T6
+     - serious
+     - The datasheet said that the IP draws its running current only while it measures, but the
+       held ring, the two ring-stage copies and the Vc buffer keep drawing current between
+       conversions.
+     - The convert bench takes the whole IP's supply current while armed and waiting for a
+       window, and the datasheet states it. The two ring-stage copies stay on. Each one's output
+       must sit low before its timed rise, and a low output draws its Vc load's current. With
+       its tail off the output floats high, which would raise EN in start_stop and hold the PB
+       latches' clock high in the sampler, so that they could precharge only within the PB delay
+       after the stop.
+     - idle_current (convert bench, every corner).
+   * - T8
+     - minor
+     - The time-step rule asked 0.05 % of a 0.4 LSB margin, which is below the solver's scatter.
+     - A figure in time must move by under 0.05 % when the step is halved, and a figure in LSB by
+       under 0.005 LSB.
+     - The time-step record in doc/timestep.rst.
+   * - T9
+     - serious (budget)
+     - A fresh-clone CI took 56.7 min, with the three sequence runs starting 33 min in.
+     - The project's own rows are listed longest bench first, so the long runs start early.
+       gro_core's sign-off runs beside didring's. Each bench's step is the longest that meets
+       the time-step rule for its row figures.
+     - The CPU table in the README, from a fresh-clone run.
