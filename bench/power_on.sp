@@ -2,10 +2,14 @@ start_stop power-on clear bench
 
 .include $ROOT/bench/logic_io.inc
 
-* Two supply ramps from zero, 10 us and 20 ns. The logic holds RST_N high through the ramp, so
-* only the power-on clear can reset the flip-flops. A conversion follows each ramp to show that
-* the clear has let go (WIN rises, DET rises, WIN falls, HALT and CLR stay low), and RST_N then
-* falls in mid-conversion and must clear EN and CK.
+* Three supply ramps from zero, 20 ns, 10 us and 1 ms. The logic holds RST_N high through the
+* ramp, so only the power-on clear can reset the flip-flops. Both flip-flops are held set from the
+* start of each ramp and let go at force_level, a supply at which a latch keeps its state and well
+* below the clear's release, so each idle check after the ramp reads a flip-flop that only the
+* clear can have cleared. On the 20 ns ramp, and on the 10 us ramp at -40 C, POR asserts only
+* after the force lets go, and the latches hold the set until it does.
+* A conversion follows each ramp to show that the clear has let go (WIN rises, DET rises, WIN
+* falls, HALT and CLR stay low), and RST_N then falls in mid-conversion and must clear EN and CK.
 * CK is read 1.4 ns after WIN falls, past the stop path's latency, which matches the start path's
 * (up to 0.6 ns at ss). EN and CK are read 5 ns after RST_N falls: the CK replica lets CK go
 * through its small hold-release device, as gro_core lets ENI go, and the next window is at least
@@ -17,6 +21,8 @@ start_stop power-on clear bench
 .param t_det = {t_win+1n}
 .param t_stop = {t_win+3n}
 .param t_reset = {t_stop+1.5n}
+.param force_level = 0.65
+.param t_force = {ramp*force_level/vdd}
 
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
@@ -45,80 +51,80 @@ XLCK ck vdd 0 logic_load
 XLENL enl vdd 0 logic_load
 XLPRST enl vdd 0 logic_load
 
+* Force both flip-flops set through 1 kOhm on each latch node until the supply reaches
+* force_level. The conductances fall to zero with FORCE, so they load nothing afterwards. The
+* nodes are reached by their flattened names, which join the block's own nets.
+VFORCE force 0 pwl(0 1 {t_force} 1 {t_force+t_edge} 0)
+BFQ vdd xdut.q i = 1m*v(force)*(v(vdd)-v(xdut.q))
+BFQB xdut.qb 0 i = 1m*v(force)*v(xdut.qb)
+BFQC vdd xdut.qc i = 1m*v(force)*(v(vdd)-v(xdut.qc))
+BFQCB xdut.qcb 0 i = 1m*v(force)*v(xdut.qcb)
+
 .control
 set num_threads=1
-save v(vdd) v(en) v(ck) v(enl) v(xdut.por)
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(ck) v(enl) v(force) v(xdut.por) v(xdut.q) v(xdut.qb) v(xdut.qc) v(xdut.qcb) v(xdut.qci)
 echo "" > power_on.txt
 
-* slow ramp, 10e-6 s
-alterparam ramp = 10e-6
-reset
-let stop_time = 10e-6 + 210e-9
-let idle_time = 10e-6 + 199e-9
-let run_time = 10e-6 + 202e-9
-let stopped_time = 10e-6 + 204.4e-9
-let reset_time = 10e-6 + 209.5e-9
-set stop_time = "$&stop_time"
-set idle_time = "$&idle_time"
-set run_time = "$&run_time"
-set stopped_time = "$&stopped_time"
-set reset_time = "$&reset_time"
-tran 100p $stop_time 0 1n
-meas tran settled find v(vdd) at=$idle_time
-meas tran en_idle find v(en) at=$idle_time
-meas tran ck_idle find v(ck) at=$idle_time
-meas tran enl_idle find v(enl) at=$idle_time
-meas tran en_run find v(en) at=$run_time
-meas tran ck_run find v(ck) at=$stopped_time
-meas tran en_reset find v(en) at=$reset_time
-meas tran ck_reset find v(ck) at=$reset_time
-let por_excess = v(xdut.por) - 0.5*v(vdd)
-meas tran por_release when por_excess=0 fall=last
-meas tran release find v(vdd) at=por_release
-echo "slow_vdd_v = $&settled" >> power_on.txt
-echo "slow_en_idle_v = $&en_idle" >> power_on.txt
-echo "slow_ck_idle_v = $&ck_idle" >> power_on.txt
-echo "slow_enl_idle_v = $&enl_idle" >> power_on.txt
-echo "slow_en_run_v = $&en_run" >> power_on.txt
-echo "slow_ck_run_v = $&ck_run" >> power_on.txt
-echo "slow_en_reset_v = $&en_reset" >> power_on.txt
-echo "slow_ck_reset_v = $&ck_reset" >> power_on.txt
-echo "slow_release_v = $&release" >> power_on.txt
+* Maximum steps: 20 ps on the 20 ns ramp, and a five-thousandth of the ramp on the slow ones.
+* The slow ramps need no finer step to follow the supply, but where POR lets go a step of 1 us
+* left both latches at mid-rail at ss on the 1 ms ramp, a solver artifact that 333 ns and 100 ns
+* steps do not show. The conversion after each ramp is resolved by the edges' breakpoints: EN
+* and CK rise within 6 ps of a 2 ps run, and the 10 us ramp's EN delay is unchanged at 100 ps.
+* Stop times are written out and read times taken from a vector, because $& keeps six
+* significant digits (1 ms + 202 ns prints as 1.0002 ms).
+set names = ( fast slow slowest )
+set stops = ( 240e-9 10.22e-6 1000.22e-6 )
+set steps = ( 20e-12 2e-9 200e-9 )
+let index = 0
+foreach ramp 20e-9 10e-6 1e-3
+  let index = index + 1
+  set name = $names[$&index]
+  set stop_time = $stops[$&index]
+  set step_max = $steps[$&index]
+  alterparam ramp = $ramp
+  reset
+  tran $step_max $stop_time 0 $step_max
+  let after = time - $ramp
 
-* fast ramp, 20e-9 s
-alterparam ramp = 20e-9
-reset
-let stop_time = 20e-9 + 210e-9
-let idle_time = 20e-9 + 199e-9
-let run_time = 20e-9 + 202e-9
-let stopped_time = 20e-9 + 204.4e-9
-let reset_time = 20e-9 + 209.5e-9
-set stop_time = "$&stop_time"
-set idle_time = "$&idle_time"
-set run_time = "$&run_time"
-set stopped_time = "$&stopped_time"
-set reset_time = "$&reset_time"
-tran 100p $stop_time 0 1n
-meas tran settled find v(vdd) at=$idle_time
-meas tran en_idle find v(en) at=$idle_time
-meas tran ck_idle find v(ck) at=$idle_time
-meas tran enl_idle find v(enl) at=$idle_time
-meas tran en_run find v(en) at=$run_time
-meas tran ck_run find v(ck) at=$stopped_time
-meas tran en_reset find v(en) at=$reset_time
-meas tran ck_reset find v(ck) at=$reset_time
-let por_excess = v(xdut.por) - 0.5*v(vdd)
-meas tran por_release when por_excess=0 fall=last
-meas tran release find v(vdd) at=por_release
-echo "fast_vdd_v = $&settled" >> power_on.txt
-echo "fast_en_idle_v = $&en_idle" >> power_on.txt
-echo "fast_ck_idle_v = $&ck_idle" >> power_on.txt
-echo "fast_enl_idle_v = $&enl_idle" >> power_on.txt
-echo "fast_en_run_v = $&en_run" >> power_on.txt
-echo "fast_ck_run_v = $&ck_run" >> power_on.txt
-echo "fast_en_reset_v = $&en_reset" >> power_on.txt
-echo "fast_ck_reset_v = $&ck_reset" >> power_on.txt
-echo "fast_release_v = $&release" >> power_on.txt
+  * latch nodes as the force lets go, ENL and QCI read through the block's own inverters
+  meas tran force_vdd find v(vdd) when v(force)=0.9 fall=1
+  meas tran force_q find v(xdut.q) when v(force)=0.9 fall=1
+  meas tran force_qb find v(xdut.qb) when v(force)=0.9 fall=1
+  meas tran force_qc find v(xdut.qc) when v(force)=0.9 fall=1
+  meas tran force_qcb find v(xdut.qcb) when v(force)=0.9 fall=1
+  meas tran force_enl find v(enl) when v(force)=0.9 fall=1
+  meas tran force_qci find v(xdut.qci) when v(force)=0.9 fall=1
+  echo "{$name}_force_vdd_v = $&force_vdd" >> power_on.txt
+  echo "{$name}_force_q_v = $&force_q" >> power_on.txt
+  echo "{$name}_force_qb_v = $&force_qb" >> power_on.txt
+  echo "{$name}_force_qc_v = $&force_qc" >> power_on.txt
+  echo "{$name}_force_qcb_v = $&force_qcb" >> power_on.txt
+  echo "{$name}_force_enl_v = $&force_enl" >> power_on.txt
+  echo "{$name}_force_qci_v = $&force_qci" >> power_on.txt
+
+  * outputs after the ramp and through the conversion
+  meas tran settled find v(vdd) when after=199e-9
+  meas tran en_idle find v(en) when after=199e-9
+  meas tran ck_idle find v(ck) when after=199e-9
+  meas tran enl_idle find v(enl) when after=199e-9
+  meas tran en_run find v(en) when after=202e-9
+  meas tran ck_run find v(ck) when after=204.4e-9
+  meas tran en_reset find v(en) when after=209.5e-9
+  meas tran ck_reset find v(ck) when after=209.5e-9
+  echo "{$name}_vdd_v = $&settled" >> power_on.txt
+  echo "{$name}_en_idle_v = $&en_idle" >> power_on.txt
+  echo "{$name}_ck_idle_v = $&ck_idle" >> power_on.txt
+  echo "{$name}_enl_idle_v = $&enl_idle" >> power_on.txt
+  echo "{$name}_en_run_v = $&en_run" >> power_on.txt
+  echo "{$name}_ck_run_v = $&ck_run" >> power_on.txt
+  echo "{$name}_en_reset_v = $&en_reset" >> power_on.txt
+  echo "{$name}_ck_reset_v = $&ck_reset" >> power_on.txt
+
+  * POR against the supply, for the clear's amplitude and release
+  wrdata power_on_{$name}.txt v(vdd) v(xdut.por)
+end
 
 shell $ROOT/scripts/cpu_time
 .endc

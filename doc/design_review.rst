@@ -181,8 +181,8 @@ bench, row or test that covers the finding in this tree, or says that the part i
        start flip-flop that powered up set ran the ring into the counters.
      - The logic clears the stop copy with CLR at readout and after an ignored window, and both
        flip-flops clear on RST_N and on a power-on clear.
-     - power_on_clear (start_stop after a slow and a fast supply ramp), and the sequence bench's
-       power-up and reset cases.
+     - power_on_clear (start_stop forced set in three supply ramps, 20 ns to 1 ms), and the
+       sequence bench's power-up and reset cases.
    * - S12
      - serious
      - At a fixed Vc the ring's period falls by 0.165 %/mV of VDD at tt, so a 1 mV supply step

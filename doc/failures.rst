@@ -377,6 +377,17 @@ Start and stop
      - The bench reads CK 1.4 ns after WIN falls and EN and CK 5 ns after RST_N falls, well
        inside the four CLK cycles before the next window; 0 failures at tt, ss and ff, and the
        planted clear fault still gives 3 failures at every corner.
+   * - With both flip-flops forced set in the ramp, the power-on clear left them set after a 1 ms
+       supply ramp. It let go at 0.41 V at tt, and at 0.19 V to 0.85 V over the corner ends at
+       -40 C and 85 C (0.45 V to 0.66 V on the 10 us ramp at 85 C).
+     - The diode carried only the ramp's charging current (about 90 pA for 1 ms) and the off
+       device's leakage, so its drop all but vanished on a slow ramp, most of all at 85 C.
+     - POR holds a bias on the diode through two 20 um LVT NMOS until it lets go, and an LVT NMOS
+       threshold replaces the inverter's share of VDD, so the clear lets go at 0.86 V (ff, 85 C) to
+       1.47 V (ss, -40 C) on the 1 ms ramp, and the bias is off afterwards. Each stage leans toward
+       POR high, because at 85 C the detect node otherwise rose with its leakage before POR did.
+       Once POR has let go, the clear and its two NOR gates draw 3 nA at ss, -40 C and 0.17 uA at
+       ff, 85 C (0.2 nA and 4 nA before), most of it in the detector's short PMOS.
 
 Control logic
 -------------
@@ -487,6 +498,19 @@ Testbenches
      - The bench's readout (ARM rising, CLR) is 2.8 ns after the stop and the latches are read at
        2.7 ns; the measurement's tests hold a HALT at 1.8 ns and fail one at 2.75 ns. Latency
        residue at ss +0.20 LSB on commit bb6c3dc.
+   * - The power-on bench passed 3 of its 6 idle checks with the clear removed.
+     - Nothing set the flip-flops before the clear, and one flip-flop in each ramp powered up clear
+       by itself.
+     - Both flip-flops are forced set through 1 kOhm until the supply reaches 0.65 V. With the clear
+       removed, all nine idle checks fail over the three ramps at every corner end.
+   * - On the 1 ms ramp every read after the ramp fell at the same instant, 1.0002 ms, and the
+       run stopped there.
+     - ngspice's ``$&`` keeps six significant digits, and 1 ms + 202 ns needs seven.
+     - Read times come from a vector of the time since the ramp ended, and stop times are written
+       out.
+   * - On the 1 ms ramp at ss both latches sat at mid-rail after POR let go, and EN read set.
+     - A maximum step of 1 us; the 333 ns and 100 ns steps cleared both latches.
+     - The slow ramps' maximum step is a five-thousandth of the ramp (200 ns for 1 ms).
 
 Build
 -----

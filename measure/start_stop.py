@@ -168,21 +168,90 @@ def measure(folder):
     }
 
 
+# A latch keeps a written state through the rest of a ramp once the supply is well clear of its
+# devices' leakage. With the clear removed, a set written at 0.35 V survived every corner end and
+# one written at 0.25 V was lost at 85 C; 0.6 V leaves margin for the devices' spread. A clear that
+# ends below this supply leaves the latches to come up as leakage and the ramp's coupling decide.
+HOLD_SUPPLY_V = 0.6
+
+# POR must read as a logic high at the NOR inputs, within 10% of the supply like every level that
+# this bench reads, so that each NOR's pull-down is fully on and holds the latches' clear devices on.
+CLEAR_FRACTION = 0.9
+
+RAMPS = ("fast", "slow", "slowest")
+POWER_ON_FIGURES = ("vdd_v", "en_idle_v", "ck_idle_v", "enl_idle_v", "en_run_v", "ck_run_v",
+                    "en_reset_v", "ck_reset_v")
+FORCE_FIGURES = ("force_vdd_v", "force_q_v", "force_qb_v", "force_qc_v", "force_qcb_v",
+                 "force_enl_v", "force_qci_v")
+POR_COLUMNS = ["time", "v(vdd)", "v(xdut.por)"]
+
+# The block's own inverters on the forced nets (ENL on QB, QCI on QC) show that the force reaches
+# the latches and not a new node of the same name. They follow the supply on the 10 us and 1 ms
+# ramps, and lag it on the 20 ns ramp by more than the 10% band.
+SETTLED_RAMPS = ("slow", "slowest")
+
+
+def ramp_figures(figures, ramp):
+    values = {}
+    for name in FORCE_FIGURES + POWER_ON_FIGURES:
+        key = f"{ramp}_{name}"
+        if key not in figures:
+            raise MeasureError(f"power_on.txt has no {key}")
+        values[name] = figures[key]
+    return values
+
+
+def check_forced_set(values, ramp):
+    """Raise unless both flip-flops read set as the force lets go, above the hold supply."""
+    supply = values["force_vdd_v"]
+    if not HOLD_SUPPLY_V <= supply < values["vdd_v"]:
+        raise MeasureError(f"the {ramp} ramp's force lets go at {supply} V, outside "
+                           f"{HOLD_SUPPLY_V} V to the supply")
+    low, high = 0.1 * supply, 0.9 * supply
+    readings = [(name, values[name] >= high) for name in ("force_q_v", "force_qc_v")]
+    readings += [(name, values[name] <= low) for name in ("force_qb_v", "force_qcb_v")]
+    if ramp in SETTLED_RAMPS:
+        readings += [("force_enl_v", values["force_enl_v"] >= high),
+                     ("force_qci_v", values["force_qci_v"] <= low)]
+    for name, passed in readings:
+        if not passed:
+            raise MeasureError(f"the {ramp} ramp's forced set did not take: "
+                               f"{name[6:-2].upper()} reads {values[name]:.3f} V at {supply:.3f} V")
+
+
+def clear_pulse(path, supply):
+    """POR's peak against the supply above HOLD_SUPPLY_V, and the supply at which it lets go."""
+    waves = read_table(path, POR_COLUMNS)
+    times, rail, por = waves["time"], waves["v(vdd)"], waves["v(xdut.por)"]
+    if max(rail) < 0.99 * supply:
+        raise MeasureError(f"{path} ends before the supply reaches {supply} V")
+    held = [level / volts for volts, level in zip(rail, por) if volts >= HOLD_SUPPLY_V]
+    if not held:
+        raise MeasureError(f"{path} never reaches {HOLD_SUPPLY_V} V")
+    peak = max(held)
+
+    # last fall of POR through half the supply, if it stays low after it
+    excess = [level - volts / 2 for volts, level in zip(rail, por)]
+    falls = [when for when, sense in crossings(times, excess) if sense < 0]
+    if not falls or por[-1] > 0.1 * rail[-1]:
+        return peak, None
+    return peak, value_at(times, rail, falls[-1])
+
+
 def power_on(folder):
-    """Checks of the power-on bench: both flip-flops clear after each ramp, then working."""
+    """Checks of the power-on bench: both forced sets cleared after each ramp, then working."""
     figures = read_figures(os.path.join(folder, "power_on.txt"))
     failures = 0
-    release = {}
+    peaks = []
+    releases = {}
     for ramp in RAMPS:
-        values = {}
-        for name in POWER_ON_FIGURES:
-            key = f"{ramp}_{name}"
-            if key not in figures:
-                raise MeasureError(f"power_on.txt has no {key}")
-            values[name] = figures[key]
+        values = ramp_figures(figures, ramp)
         supply = values["vdd_v"]
         if not 1.0 < supply < 2.5:
             raise MeasureError(f"supply of {supply} V after the {ramp} ramp is out of range")
+        check_forced_set(values, ramp)
+        peak, release = clear_pulse(os.path.join(folder, f"power_on_{ramp}.txt"), supply)
+        peaks.append(peak)
         low, high = 0.1 * supply, 0.9 * supply
         checks = [
             (values["en_idle_v"] < low, "EN is set after the ramp"),
@@ -192,19 +261,17 @@ def power_on(folder):
             (values["ck_run_v"] > high, "WIN falling does not set CK after the ramp"),
             (values["en_reset_v"] < low, "RST_N does not clear EN"),
             (values["ck_reset_v"] < low, "RST_N does not clear CK"),
-            (0 < values["release_v"] <= supply, "the clear does not let go"),
+            (release is not None, "the clear does not let go"),
+            (peak >= CLEAR_FRACTION,
+             f"POR reaches only {peak:.2f} of the supply above {HOLD_SUPPLY_V} V"),
         ]
         for passed, message in checks:
             if not passed:
                 print(f"measure.start_stop: {ramp} ramp: {message}", file=sys.stderr)
                 failures += 1
-        release[ramp] = values["release_v"]
-    return {"power_on_failures": failures, "release_slow_v": release["slow"]}
-
-
-RAMPS = ("slow", "fast")
-POWER_ON_FIGURES = ("vdd_v", "en_idle_v", "ck_idle_v", "enl_idle_v", "en_run_v", "ck_run_v",
-                    "en_reset_v", "ck_reset_v", "release_v")
+        if release is not None:
+            releases[f"release_{ramp}_v"] = release
+    return {"power_on_failures": failures, "por_peak_fraction": min(peaks), **releases}
 
 
 def compute(folder):

@@ -56,15 +56,19 @@ XBN2 b1 R_N b2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 XBN3 b2 RB_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends
 
-* Power-on clear, POR high until VDD is about a PMOS diode drop above an inverter threshold
-* The detect node follows VDD through a diode that carries only the off device's leakage, so it
-* draws no static current. After a fast ramp the diode charges the capacitor for tens of
-* nanoseconds, which keeps the clear long enough to reset both latches.
+* Power-on clear, POR high until VDD is a PMOS diode drop above an LVT NMOS threshold
+* POR keeps a bias on the diode until it lets go, so the release does not follow the ramp's speed,
+* and the bias is off afterwards. Every stage leans toward POR high, which must be reached before
+* the diode's leakage lifts the detect node at 85 C.
 .subckt start_stop_por POR VDD VSS
-XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ short, a low |Vt|: L = 0.5 um let go at 1.55 V at ss
-XPD2 a VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off, holds the node at power-up
-XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, a clear of over 10 ns after a 20 ns ramp
-XPI a POR VDD VSS start_stop_inv wn=2 wp=0.42 $ low threshold, so the clear ends well below 1.62 V
+XPD1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 0.2 um leaks the node up at 85 C before POR rises; 8 um wide lowers the release at -40 C
+XPD2 a POR m VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ diode bias while POR is high
+XPD3 m POR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ two in series: one lets go at 1.53 V at ss, -40 C, four at 0.77 V at ff, 85 C
+XPDC a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, holds the node on a fast ramp
+XPN sense a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ its threshold, not an inverter's share of VDD, adds to the diode drop
+XPP sense a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ short, so SENSE rises with VDD over XPN's leakage; L = 0.5 um never asserts POR
+XPI1 sense porb VDD VSS start_stop_inv wn=2 wp=0.42 $ leans low, against the short PMOS's leakage at low VDD
+XPI2 porb POR VDD VSS start_stop_inv wn=0.42 wp=2 $ leans high, drives both NOR gates
 .ends
 
 .subckt start_stop DET WIN ARM CLR RST_N HALT EN ENL CK VC VDD VSS

@@ -200,33 +200,67 @@ def test_idle_current_sign(tmp_path):
         start_stop.measure(tmp_path)
 
 
-def write_power_on(folder, changes=None, drop=None):
-    values = {"vdd_v": 1.8, "en_idle_v": 1e-6, "ck_idle_v": 2e-6, "enl_idle_v": 3e-6,
-              "en_run_v": 1.79, "ck_run_v": 1.795, "en_reset_v": 2e-6, "ck_reset_v": 1e-6,
-              "release_v": 1.2}
+POWER_ON_VALUES = {
+    "force_vdd_v": 0.65, "force_q_v": 0.649, "force_qb_v": 3e-4, "force_qc_v": 0.649,
+    "force_qcb_v": 3e-4, "force_enl_v": 0.648, "force_qci_v": 1e-4,
+    "vdd_v": 1.8, "en_idle_v": 1e-6, "ck_idle_v": 2e-6, "enl_idle_v": 3e-6,
+    "en_run_v": 1.79, "ck_run_v": 1.795, "en_reset_v": 2e-6, "ck_reset_v": 1e-6,
+}
+RELEASES = {"fast": 1.6, "slow": 1.2, "slowest": 1.1}
+
+
+def por_waves(release, peak=1.0, supply=1.8, points=2000, relapse=False):
+    """A ramp to the supply with POR at peak times VDD until VDD reaches release, then low."""
+    rows = []
+    for index in range(points + 1):
+        volts = supply * min(1.0, 1.25 * index / points)
+        if volts < release:
+            por = peak * volts
+        elif volts < release + 0.002:
+            por = peak * volts * (1 - (volts - release) / 0.002)
+        else:
+            por = 0.0
+        if (release > supply or relapse) and index == points:
+            por = peak * volts
+        rows.append((index * 1e-9, volts, por))
+    return rows
+
+
+def write_power_on(folder, changes=None, drop=None, releases=None, peaks=None, header=None,
+                   relapse=None):
+    """Write the bench's figure file and one POR wave file per ramp."""
     lines = []
-    for ramp in ("slow", "fast"):
-        for name, value in values.items():
+    for ramp in start_stop.RAMPS:
+        for name, value in POWER_ON_VALUES.items():
             key = f"{ramp}_{name}"
-            if key == drop:
-                continue
-            lines.append(f"{key} = {(changes or {}).get(key, value)}")
+            if key != drop:
+                lines.append(f"{key} = {(changes or {}).get(key, value)}")
+        release = (releases or {}).get(ramp, RELEASES[ramp])
+        peak = (peaks or {}).get(ramp, 1.0)
+        with open(folder / f"power_on_{ramp}.txt", "w") as handle:
+            handle.write(" ".join(header or start_stop.POR_COLUMNS) + "\n")
+            for row in por_waves(release, peak, relapse=ramp == relapse):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     (folder / "power_on.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_power_on_clean(tmp_path):
     write_power_on(tmp_path)
-    assert start_stop.power_on(tmp_path) == {"power_on_failures": 0, "release_slow_v": 1.2}
+    figures = start_stop.power_on(tmp_path)
+    assert figures["power_on_failures"] == 0
+    assert figures["por_peak_fraction"] == pytest.approx(1.0, abs=1e-3)
+    for ramp, release in RELEASES.items():
+        assert figures[f"release_{ramp}_v"] == pytest.approx(release + 0.001, abs=2e-3)
 
 
-@pytest.mark.parametrize("key", ["slow_ck_idle_v", "fast_en_idle_v"])
+@pytest.mark.parametrize("key", ["fast_ck_idle_v", "slow_en_idle_v", "slowest_enl_idle_v"])
 def test_power_on_set_after_ramp(tmp_path, key):
     write_power_on(tmp_path, changes={key: 1.8})
     assert start_stop.power_on(tmp_path)["power_on_failures"] == 1
 
 
 def test_power_on_stuck_clear(tmp_path):
-    write_power_on(tmp_path, changes={"fast_en_run_v": 0.0, "slow_ck_run_v": 0.0})
+    write_power_on(tmp_path, changes={"fast_en_run_v": 0.0, "slowest_ck_run_v": 0.0})
     assert start_stop.power_on(tmp_path)["power_on_failures"] == 2
 
 
@@ -235,15 +269,97 @@ def test_reset_mid_conversion(tmp_path):
     assert start_stop.power_on(tmp_path)["power_on_failures"] == 1
 
 
+def test_weak_clear(tmp_path):
+    # POR at 0.8 of the supply counts once and sets the peak figure
+    write_power_on(tmp_path, peaks={"slow": 0.8})
+    figures = start_stop.power_on(tmp_path)
+    assert figures["power_on_failures"] == 1
+    assert figures["por_peak_fraction"] == pytest.approx(0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slowest"])
+def test_weakest_clear_in_either_ramp(tmp_path, ramp):
+    other = "slowest" if ramp == "fast" else "fast"
+    write_power_on(tmp_path, peaks={ramp: 0.5, other: 0.95})
+    assert start_stop.power_on(tmp_path)["por_peak_fraction"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_clear_ends_below_hold_supply(tmp_path):
+    # a clear that lets go at 0.5 V never reaches the hold supply
+    write_power_on(tmp_path, releases={"slowest": 0.5})
+    figures = start_stop.power_on(tmp_path)
+    assert figures["power_on_failures"] == 1
+    assert figures["por_peak_fraction"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["release_slowest_v"] == pytest.approx(0.501, abs=2e-3)
+
+
+def test_clear_never_lets_go(tmp_path):
+    write_power_on(tmp_path, releases={"slow": 2.0})
+    figures = start_stop.power_on(tmp_path)
+    assert figures["power_on_failures"] == 1
+    assert "release_slow_v" not in figures
+
+
+def test_clear_asserts_again(tmp_path):
+    write_power_on(tmp_path, relapse="fast")
+    figures = start_stop.power_on(tmp_path)
+    assert figures["power_on_failures"] == 1
+    assert "release_fast_v" not in figures
+
+
+@pytest.mark.parametrize("key, value", [
+    ("fast_force_q_v", 0.3), ("slow_force_qb_v", 0.4), ("slowest_force_qc_v", 0.0),
+    ("fast_force_qcb_v", 0.65), ("slow_force_enl_v", 0.1), ("slowest_force_qci_v", 0.6),
+])
+def test_forced_set_did_not_take(tmp_path, key, value):
+    write_power_on(tmp_path, changes={key: value})
+    with pytest.raises(MeasureError):
+        start_stop.power_on(tmp_path)
+
+
+def test_fast_ramp_inverters_not_judged(tmp_path):
+    # the block's inverters lag the 20 ns ramp, so only the latch nodes count there
+    write_power_on(tmp_path, changes={"fast_force_enl_v": 0.4, "fast_force_qci_v": 0.3})
+    assert start_stop.power_on(tmp_path)["power_on_failures"] == 0
+
+
+def test_force_below_hold_supply(tmp_path):
+    write_power_on(tmp_path, changes={"slow_force_vdd_v": 0.5})
+    with pytest.raises(MeasureError):
+        start_stop.power_on(tmp_path)
+
+
 def test_power_on_missing_figure(tmp_path):
-    write_power_on(tmp_path, drop="slow_release_v")
+    write_power_on(tmp_path, drop="slowest_ck_reset_v")
     with pytest.raises(MeasureError):
         start_stop.power_on(tmp_path)
 
 
 def test_power_on_failed_meas(tmp_path):
     write_power_on(tmp_path)
-    text = (tmp_path / "power_on.txt").read_text().replace("slow_release_v = 1.2", "slow_release_v = ")
+    text = (tmp_path / "power_on.txt").read_text().replace("slow_vdd_v = 1.8", "slow_vdd_v = ")
     (tmp_path / "power_on.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        start_stop.power_on(tmp_path)
+
+
+def test_power_on_missing_waves(tmp_path):
+    write_power_on(tmp_path)
+    (tmp_path / "power_on_slowest.txt").unlink()
+    with pytest.raises(MeasureError):
+        start_stop.power_on(tmp_path)
+
+
+def test_power_on_garbled_waves(tmp_path):
+    write_power_on(tmp_path, header=["time", "v(xdut.por)", "v(vdd)"])
+    with pytest.raises(MeasureError):
+        start_stop.power_on(tmp_path)
+
+
+def test_power_on_waves_end_early(tmp_path):
+    write_power_on(tmp_path)
+    path = tmp_path / "power_on_fast.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:800]) + "\n")
     with pytest.raises(MeasureError):
         start_stop.power_on(tmp_path)
