@@ -127,13 +127,13 @@ RDET det_source det 50
 .control
 set num_threads=1
 
-* Run every conversion with a 5 ps step. At tt, 2.5 ps moved the residue by 0.0003 LSB and each
-* latency by 0.5 ps (0.12 %), well inside the 0.1 LSB to which the decision instant is bracketed.
+* Run every conversion with a 10 ps step. At ss, -40 C, 5 ps moved the residue by 0.0011 LSB and
+* each latency by 1 ps (0.17 %), well inside the 0.1 LSB to which the decision instant is bracketed.
 save v(det) v(win) v(en) v(ck) v(halt) v(vdd) i(vddt) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 save v(f0) v(f1) v(f2) v(f3) v(pa0) v(pa1) v(pb0) v(pb1)
-* The maximum step is 4.87 ps, not 5 ps: with 5 ps steps landing on the 50 ps grid of the source
+* The maximum step is 9.74 ps, not 10 ps: with 5 ps steps landing on the 50 ps grid of the source
 * corners, the ss run stopped with a time step too small at a WIN corner.
-tran 5p 52n 0 4.87p
+tran 10p 52n 0 9.74p
 
 * idle current of start_stop, armed, with WIN low and the flip-flops clear
 meas tran supply_v find v(vdd) at=2n

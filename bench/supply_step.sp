@@ -2,7 +2,8 @@ Ring period and code error after a supply step, Vc through the buffer
 * VDD steps by {supply_step} at 8 ns, seven periods after gate-on, while VCIN stays put as the
 * replica loop would within a conversion. The post step compares every stage-0 rising
 * crossing of P0 - N0 with the period before the step and integrates the difference over a
-* full-scale conversion. The time step is 5 ps, at which the ring's period is converged.
+* full-scale conversion. The time step is 10 ps. At ss, 5 ps moved the code error by 0.003 LSB
+* and the period by 0.025 %.
 .include vc_search.inc
 .include vc_line.inc
 .param supply_step = 2m
@@ -33,7 +34,7 @@ XSAMP 0 vc search_p0 search_n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 p
 .control
 set num_threads=1
 save search_p0 search_n0 vc search_vdd
-tran 5p 140n
+tran 10p 140n
 
 * Write the ring's differential stage 0, Vc and the supply
 let s0 = v(search_p0) - v(search_n0)

@@ -240,6 +240,17 @@ bench, row or test that covers the finding in this tree, or says that the part i
        worst figures at the locked corners, and keep their corners.
      - mean_step and first_period at both ends of every corner; sampler_margin, sampler_code
        and latency_residue at both ends of every corner.
+   * - T4
+     - serious
+     - The power-on bench never forced a flip-flop set, so with the clear removed it gave 3
+       failures of 6 checks, and the clear's amplitude on a slow ramp was bounded by nothing.
+     - The bench pulls both flip-flops set through 1 kohm until the supply reaches 0.65 V, in a
+       20 ns, a 10 us and a 1 ms ramp, and a force that does not take voids the run. POR must
+       reach 90 % of the supply where the supply is 0.6 V or more. The 1 ms ramp showed that the
+       old clear let go at 0.19 V to 0.85 V, because its diode carried only leakage, so the clear
+       was redrawn with a bias on its diode that POR switches off (see the design failure log).
+       With the clear removed, all 9 guarded checks fail at every corner and temperature end.
+     - power_on_clear and its planted fault.
    * - T5
      - serious
      - The start and stop paths were said to match by construction, while DET passes two
