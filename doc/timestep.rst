@@ -55,6 +55,35 @@ step halved, and runs both.
        which is the solver's scatter on a latch decision rather than a trend; 0.05 % of a
        0.4 LSB margin is 0.025 ps. The bench stays at 10 ps (364 CPU-seconds, 0.0048 LSB from
        the 2.5 ps figure); listed in signoff/pending
+   * - sampling margins (sampler), present circuit
+     - 5 ps
+     - smallest margin 0.0407 LSB at 10 ps and 0.0598 LSB at 5 ps at ff, 85 C (t_p 0.841 LSB and
+       0.860 LSB, the prescaler's edges 3 ps late at 10 ps); 0.0598 LSB and 0.0608 LSB at 5 ps and
+       2.5 ps (0.0010 LSB), t_p 0.8598 LSB and 0.8608 LSB. Of the figures that no row reads, the
+       halt margin moved by 0.0061 LSB and the halt delay by 0.010 LSB (0.17 %)
+     - ``sh scripts/halve_step sampler ff temp=85`` on commit 043d53d with the bench at 10 ps, and
+       on a copy with it at 5 ps, extracted core; 127, 208 and 348 CPU-seconds
+     - met for the row's figure at 5 ps, which the bench now uses
+   * - latency residue (start_stop), present circuit
+     - 9.74 ps
+     - residue 0.1968 LSB and 0.1957 LSB at ss, -40 C (0.0011 LSB); the code error 0.0006 LSB;
+       each latency moved by 1 ps (0.17 %), figures that no row reads
+     - ``sh scripts/halve_step start_stop ss temp=-40`` on a copy of commit e6c2009 with the bench
+       at 9.74 ps, extracted core; 205 and 294 CPU-seconds
+     - met for the row's figure
+   * - supply step (supply_step), present circuit
+     - 10 ps
+     - code error per mV 1.550 LSB and 1.552 LSB at ss for a 2 mV step (code error 3.101 LSB and
+       3.104 LSB); ring period 1.0001 ns and 0.99985 ns (0.025 %)
+     - ``sh scripts/halve_step supply_step ss`` on a copy of commit e6c2009 with the bench at
+       10 ps, extracted core; 107 and 190 CPU-seconds
+     - met
+   * - fine DNL (dnl) at 10 ps
+     - 5 ps kept
+     - the 10 ps run stopped in its own check, its conversions starting 1.51 ps apart against
+       0.5 ps; at 5 ps they start 0.17 ps apart
+     - ``sh scripts/halve_step dnl tt`` on a copy of commit 043d53d with the bench at 10 ps
+     - not used: the bench stays at 5 ps
    * - whole-circuit conversion (convert, convert_long, convert_range, sequence)
      - 5.3 ps (sequence 10 ps)
      - ring period over convert's 9.3 ns window 0.999688 ns and 0.999676 ns at tt (0.0012 %);
