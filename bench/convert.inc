@@ -6,8 +6,8 @@
 * max_step, and then includes this file. The later windows may lie past tstop. Keep tstop off the
 * CLK edges (2 ns and 6 ns plus multiples of 8 ns): a source edge that starts exactly at the end
 * of the run stops ngspice with a time step too small.
-* The decks use a 5.3 ps maximum step, which does not divide the bridges' 100 ps or the logic's
-* 200 ps. With 5 ps the readout's logic outputs changed exactly on an accepted time point, and
+* The decks use a 5.3 ps maximum step, or 10.6 ps for convert, whose figures do not move at
+* 5.3 ps; neither divides the bridges' 100 ps or the logic's 200 ps. With 5 ps the readout's logic outputs changed exactly on an accepted time point, and
 * where neighbouring times in double precision lie further apart than ngspice's smallest step
 * (1e-11 of the maximum step; past 238 ns at 5 ps, past 119 ns at 2.5 ps) the run stopped there
 * with a time step too small.

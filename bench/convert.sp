@@ -20,7 +20,7 @@ didring conversion across coarse boundaries
 .control
 set windows = 3
 set tstop = 171n
-set max_step = 5.3p
+set max_step = 10.6p
 .endc
 
 .include bench/convert.inc

@@ -71,6 +71,16 @@ step halved, and runs both.
      - ``sh scripts/halve_step start_stop ss temp=-40`` on a copy of commit e6c2009 with the bench
        at 9.74 ps, extracted core; 205 and 294 CPU-seconds
      - met for the row's figure
+   * - whole-circuit conversion (convert), present circuit
+     - 10.6 ps
+     - at tt and ss the same codes, ring steps, code errors (1 LSB) and latency offsets (0 LSB) as
+       at 5.3 ps; power 4.044 mW and 4.050 mW, idle current 1730 uA in both at tt. The ring period
+       over the 9.3 ns window, which no row reads, is 1000.63 ps and 999.92 ps (0.07 %), so
+       convert_long, whose window is near full scale, stays at 5.3 ps
+     - ``signoff sim signoff/didring.toml convert --corner tt,ss`` on a copy of commit e6c2009 with
+       the deck at 10.6 ps, against the 5.3 ps run of commit 043d53d at tt; 405 and 587
+       CPU-seconds at tt
+     - met for the rows' figures
    * - supply step (supply_step), present circuit
      - 10 ps
      - code error per mV 1.550 LSB and 1.552 LSB at ss for a 2 mV step (code error 3.101 LSB and
