@@ -2,9 +2,124 @@ Crossed corners
 ===============
 
 The locked corners put slow transistors with cold, low supply and high R and C (ss), and fast
-transistors with hot, high supply and low R and C (ff). The crossings below were run once, outside
-CI, with the shortest bench of each block, from a configuration that includes
-signoff/didring.toml and adds these corners:
+transistors with hot, high supply and low R and C (ff). The runs below take each block's shortest
+bench to the other combinations that the specification's ranges allow, once and outside CI. The
+blocks that are not drawn are schematics with estimated wire loads, and gro_core is the drawn and
+extracted core.
+
+Both temperature ends
+---------------------
+
+Every bench ran at -40 C and 85 C at the process, supply and R and C of each locked corner
+(``signoff sim signoff/didring.toml BENCH --corner tt,ss,ff --at temp=-40,85``). ss at -40 C and
+ff at 85 C are the locked corners themselves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row)
+     - tt, -40 C
+     - tt, 85 C
+     - ss, -40 C
+     - ss, 85 C
+     - ff, -40 C
+     - ff, 85 C
+   * - step (mean_step), ps
+     - 124.99
+     - 124.98
+     - 124.98
+     - 124.95
+     - 125.00
+     - 124.98
+   * - gate_on (first_period), %
+     - 0.32
+     - 0.83
+     - 0.94
+     - 2.37
+     - 1.77
+     - 0.40
+   * - sampler (sampler_margin), smallest slack in LSB
+     - 0.502
+     - 0.044
+     - 0.236
+     - 0.739
+     - 0.109
+     - 0.060
+   * - sampler, t_p in LSB (at least 0.8)
+     - 1.302
+     - 0.844
+     - 1.510
+     - 1.539
+     - 0.909
+     - 0.860
+   * - sampler (sampler_code), LSB
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - start_stop (latency_residue), LSB
+     - +0.249
+     - +0.246
+     - +0.196
+     - +0.214
+     - +0.047
+     - +0.069
+   * - buffer_loop (buffer_phase_margin), deg
+     - 64.8
+     - 65.4
+     - 67.0
+     - 67.5
+     - 61.5
+     - 61.5
+   * - buffer_track (buffer_tracking_corners), mV
+     - 0.37
+     - 0.56
+     - 0.42
+     - 0.55
+     - 0.31
+     - 0.69
+   * - buffer_track (buffer_pair_overlap), uA
+     - 3.58
+     - 4.95
+     - 2.97
+     - 4.20
+     - 4.41
+     - 6.16
+   * - bias_start (bias_startup), us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power_on (power_on_clear), failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The step and gate_on figures are from the CI run of commit 1d71be3, whose ring, core and buffer
+are those of this tree. The sampler's are from the sampler section of the mismatch sweep, at its
+5 ps step (commit 5ce1065), and start_stop's and the buffer's from runs of commit 3535f68
+(start_stop at its former 4.87 ps step, which moves the residue by about 0.001 LSB). The power-on
+figures are from commit 072fc99, where the clear lets go at 1.42 V to 1.48 V at -40 C and at
+0.86 V to 0.89 V at 85 C on the slow ramps.
+
+Nothing failed. The temperature ends do weaken two of the project's timing rows. At tt, 85 C the
+sampling slack falls from 0.46 LSB at 27 C to 0.044 LSB, because t_p shortens, and at ss, 85 C
+the latency residue is 0.02 LSB further from zero than at ss, -40 C. sampler_margin, sampler_code
+and latency_residue therefore run at both ends of every corner in sign-off, and so does
+power_on_clear, whose release level moves by about 0.6 V between the ends. The buffer's figures
+and bias start-up keep their worst at the locked corners.
+
+Supply and R and C crossings
+----------------------------
+
+A configuration that includes signoff/didring.toml adds four corners (bench/crossed_corners.toml):
 
 .. list-table::
    :header-rows: 1
@@ -35,57 +150,55 @@ signoff/didring.toml and adds these corners:
      - 85 C
      - high
 
-The command was ``signoff sim CONFIG BENCH --corner ss_hv,ff_lv,ss_lowrc,ff_highrc --samples 0``
-on the drawn and extracted gro_core, with the other blocks as schematics.
+Each bench ran at the four on commit d366023, with ``--at temp=-40`` at ss_hv and ss_lowrc and
+``--at temp=85`` at ff_lv and ff_highrc for the rows that run at both temperature ends.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (row)
-     - Worst figure
-     - Where
-     - Result
-   * - gate_on (first_period)
-     - 1.494 %
-     - ss_lowrc
-     - met at all four (0.29 % to 1.49 %)
-   * - buffer_loop (buffer_phase_margin)
-     - 61.6 deg
+     - ss_hv
      - ff_lv
-     - met at all four (61.6 deg to 68.1 deg)
-   * - bias_start (bias_startup)
-     - 0 us
-     - every corner
-     - met
-   * - power_on (power_on_clear)
-     - 0 failures
-     - every corner
-     - met
-   * - sampler (sampler_margin, sampler_code)
-     - 0.141 LSB, 1 LSB
-     - ff_highrc
-     - met at all four (smallest margin 0.14 LSB to 0.49 LSB)
-   * - start_stop (latency_residue)
-     - 0.468 LSB
      - ss_lowrc
-     - met at all four (0.131 LSB to 0.468 LSB)
+     - ff_highrc
+   * - gate_on (first_period), %
+     - 0.25
+     - 0.59
+     - 0.93
+     - 0.39
+   * - buffer_loop (buffer_phase_margin), deg
+     - 67.4
+     - 60.9
+     - 61.6
+     - 68.0
+   * - bias_start (bias_startup), us
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power_on (power_on_clear), failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampler (sampler_margin), LSB
+     - 0.466
+     - 0.451
+     - 0.733
+     - 0.052
+   * - sampler (sampler_code), LSB
+     - 1
+     - 1
+     - 1
+     - 1
+   * - start_stop (latency_residue), LSB
+     - +0.253
+     - +0.247
+     - +0.197
+     - +0.069
 
-The whole circuit was run at the crossed corners too, on commit 1f6e5ed (before the PB delay
-took its ring stage on VC and the CK replica its present sizes):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench (row)
-     - Corners
-     - Result
-   * - convert (conversion, latency_match, active_power)
-     - ss_hv, ff_lv, ss_lowrc, ff_highrc
-     - met at all four: every code within 1 LSB of its ring steps, code minus interval 0 LSB
-       except -1 LSB for two windows at ss_lowrc, power 3.05 mW to 4.97 mW (ff_highrc)
-   * - sequence (sequence_cases)
-     - ss_hv, ff_lv
-     - met at both: 0 wrong or unflagged results of 5
-
-Nothing failed at the crossed corners. The prescaler has no bench of its own and was exercised
-through the sampler bench. The sequence bench was not run at ss_lowrc and ff_highrc.
+Nothing failed at the crossings either. The prescaler has no bench of its own and was exercised
+through the sampler bench. The whole circuit last ran at these corners on commit 1f6e5ed, before
+the ring and latches were resized for the fine DNL: convert met every code within 1 LSB of its
+ring steps at all four, and the sequence bench gave no wrong or unflagged result at ss_hv and
+ff_lv. It has not been run at them on this circuit.
