@@ -300,12 +300,15 @@ conversion at ss, above the Vc buffer's bandwidth of about 5 MHz. The Vc decap r
 instead of VSS made no difference to a 2 mV step (3.08 LSB either way at tt, schematic core),
 because the buffer pulls Vc back within about 10 ns, so it stays returned to VSS.
 
-The IP does not draw its running current only while it measures. The held ring keeps the tails
-of three stages on, to hold every node near its running level; it was read as about 0.8 mA at tt
-before the ring's last resizing and has not been measured since. The start_stop bench reads
-195 uA for start_stop, armed and idle, most of it its copy of a ring stage; the sampler bench reads a hold current of 198 uA, most of it the ring-stage copy in the PB delay;
-the Vc buffer draws 144 uA at tt. The whole IP's idle current has not yet been measured in one
-run; from these block figures it is about 1.3 mA at tt, against about 2.2 mA while converting.
+Between conversions the IP still draws most of its running current. The convert bench averages
+the whole IP's supply current while it is armed and waiting for the next window, with the ring
+held: 1.73 mA at tt, 1.55 mA at ss and 1.86 mA at ff (row idle_current, at most 2 mA), against
+2.25 mA at tt while converting. Budget the supply for it at all times. The held ring keeps the
+tails of three stages on, to hold every node near its running level. The start_stop bench reads
+about 200 uA for start_stop, armed and idle, and the sampler bench a hold current of about 200 uA,
+most of each in its copy of a ring stage. The Vc buffer draws 146 uA at tt. The two ring-stage
+copies stay on between conversions: each one's output must sit low before its timed rise, and a
+low output draws its Vc load's current. The power-on clear draws under 0.2 uA once it has let go.
 
 Error budget
 ------------
