@@ -158,12 +158,15 @@ bench, row or test that covers the finding in this tree, or says that the part i
    * - S8
      - serious (open)
      - With t_p at 2.2 to 2.4 LSB at tt, 4 - t_p can fall under 0.5 LSB at ss.
-     - None yet. Without mismatch the ss margins hold (smallest slack 0.24 LSB), but the
-       unfinished mismatch sweep of commit 108f404 found PB's margin at F = 3 at 0.33 LSB
-       against 0.5 LSB in ss sample 8, PA's at F = 4 at 0.39 LSB in ss sample 26, PB's at F = 0
-       under 0.5 LSB in 5 of 13 ff samples, and a decoded code 2 LSB from the ring steps in 9
-       ss samples (doc/failures.rst).
-     - sampler_margin at ss, and the mismatch sweep; listed in signoff/pending.
+     - The PB delay was rebuilt on a ring stage (S4). Without mismatch every margin holds at
+       both temperature ends of every corner, the least at tt, 85 C (0.044 LSB, t_p 0.844 LSB).
+       The mismatch sweep on the present circuit (30 samples at each of tt, ss and ff) left t_p
+       at 0.750 LSB and 0.776 LSB against 0.8 LSB in ff samples 23 and 28, and ss sample 22
+       without a figure, because its F0 latch decides 0.2 LSB later on a falling stage-0
+       crossing than on a rising one, which the measurement's single range for a phase latch
+       does not allow. The code error stayed at 1 LSB in every sample.
+     - sampler_margin and sampler_code at both temperature ends of every corner, and the
+       sampler section of the mismatch sweep record; listed in signoff/pending.
    * - S9
      - serious
      - A DET echo 50 ps after WIN falls cleared EN before the latches sampled.

@@ -333,6 +333,14 @@ Sampler and prescaler
        against the ring's crossing than before the bleeders, which moved the latency residue to
        0.25, 0.20 and 0.07 LSB at tt, ss and ff (from -0.06, -0.11 and -0.05 LSB) and left t_p
        at ff 0.04 LSB above its 0.8 LSB bound.
+   * - In the mismatch sweep, t_p fell to 0.750 LSB and 0.776 LSB against its 0.8 LSB bound in ff
+       samples 23 and 28 of 30; at tt, 85 C it is 0.844 LSB without mismatch.
+     - t_p is shortest where the prescaler's converter and flip-flop are fastest against the
+       ring's Vc-held period, at ff and at 85 C, and the bleeders left it 0.06 LSB above its
+       bound at ff. The figure is taken at the ends of sampling-delay ranges 0.4 LSB to 0.6 LSB
+       wide, so it is a lower bound.
+     - Not mended (signoff/pending). PA's clock could move earlier, which pa_f4's 2.4 LSB at ff
+       allows, but pa_f4 at ss (1.28 LSB) and its ss samples must be held at the same time.
 
 Start and stop
 --------------
@@ -511,6 +519,12 @@ Testbenches
    * - On the 1 ms ramp at ss both latches sat at mid-rail after POR let go, and EN read set.
      - A maximum step of 1 us; the 333 ns and 100 ns steps cleared both latches.
      - The slow ramps' maximum step is a five-thousandth of the ramp (200 ns for 1 ms).
+   * - The sampler's mismatch sweep gave no figure for ss sample 22.
+     - Its F0 latch decides 0.2 LSB later on a falling stage-0 crossing than on a rising one, and
+       the measurement takes one sampling-delay range for each phase latch, widened by 2 ps.
+     - Not mended: the phase latches' ranges are to be taken by direction, as the prescaler
+       latches' already are. The other 89 samples gave figures (signoff/pending).
+
 
 Build
 -----
