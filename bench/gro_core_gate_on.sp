@@ -7,30 +7,25 @@ Drawn ring core, first period after gate-on
 .include spice/prescaler.sp
 .include spice/sampler.sp
 
-* supplies and references, off while the Vc search runs
-VDD vdd 0 {vdd*(1-search_on)}
+* supplies and references; search_vdd only names the ring's supply for the Vc search
+VDD vdd 0 {vdd}
+VSEARCH_DD search_vdd 0 {vdd}
 VHALF half 0 {vdd/2}
 VC vc 0 {vc_search}
 
-* EN rises at 1 ns from the held state
-VEN en_source 0 pulse(0 {vdd*(1-search_on)} 1n 50p 50p 100n 200n)
+* The Vc search times this bench's own ring, whose EN rises at 100 ps in each trial and at 1 ns
+* in the run. The ring has no mismatch here, because its row runs at the corners only.
+VEN en_source 0 pulse(0 {vdd} {100p + 900p*(1 - search_on)} 50p 50p 100n 200n)
 REN en_source en 50
 
 * ring with its prescaler and sampler; the sample clock stays low so that the window stays open
-XCORE vc en p0 n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
+XCORE vc en search_p0 search_n0 p1 n1 p2 n2 p3 n3 dts0 vdd 0 gro_core
 XPRE dts0 en q1 q2 vdd 0 prescaler
-XSAMP 0 vc p0 n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
-
-* mismatch-free ring for the Vc search
-VSEARCH_DD search_vdd 0 {vdd*search_on}
-VSEARCH_VC search_vc 0 {vc_search}
-VSEARCH_EN search_en_source 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
-RSEARCH_EN search_en_source search_en 50
-XSEARCH search_vc search_en search_p0 search_n0 search_vdd 0 vc_search_ring
+XSAMP 0 vc search_p0 search_n0 p1 n1 p2 n2 p3 n3 q1 q2 f0 f1 f2 f3 pa0 pa1 pb0 pb1 halt vdd 0 sampler
 
 .control
 set num_threads=1
-save en p0 n0 dts0 vc half
+save en search_p0 search_n0 dts0 vc half
 tran 5p 7.6n
 
 * Record EN, the ring's rising crossings, the first DTS0 edge and Vc around gate-on
@@ -46,7 +41,7 @@ let crossing = 1
 while crossing le 6
   set count = "$&crossing"
   let rise_time = 0
-  meas tran ring_rise_$count when v(p0)=v(n0) rise=$count
+  meas tran ring_rise_$count when v(search_p0)=v(search_n0) rise=$count
   let rise_time = ring_rise_$count
   echo "crossing_$count = $&rise_time" >> gate_on.txt
   let crossing = crossing + 1

@@ -21,7 +21,7 @@
 *   const.tuning_gain    the tuning gain near the found Vc in Hz/V (negative)
 *   vc_search.txt        vc_v and tuning_gain_ghz_per_v, in the run folder
 *   vc_search_trials.txt one line a trial: Vc in V and frequency in GHz
-* Each trial is a 4.5 ns transient timed between the second and third rising crossings of
+* Each trial is a 3.5 ns transient timed between the second and third rising crossings of
 * P0 - N0, and a ring too slow to show three in that window is timed again over 12 ns. The search ends once
 * its trials bracket the root within 5% in frequency, or once a trial lands within 0.1% of it
 * with the root bracketed. It fails the run (ngspice exits with status 1) if a trial shows no
@@ -71,7 +71,7 @@ while const.search_trial lt 8
   * Time the trial, over the long window if the short one holds fewer than three rising
   * crossings. Count them first, because a meas that finds nothing voids the run.
   let const.search_period = 0
-  foreach search_window 4.5n 12n
+  foreach search_window 3.5n 12n
     if const.search_period eq 0
       tran 5p $search_window
       meas tran search_supply find v(search_vdd) at=1n

@@ -111,10 +111,13 @@ figures are from commit 072fc99, where the clear lets go at 1.42 V to 1.48 V at 
 
 Nothing failed. The temperature ends do weaken two of the project's timing rows. At tt, 85 C the
 sampling slack falls from 0.46 LSB at 27 C to 0.044 LSB, because t_p shortens, and at ss, 85 C
-the latency residue is 0.02 LSB further from zero than at ss, -40 C. sampler_margin, sampler_code
-and latency_residue therefore run at both ends of every corner in sign-off, and so does
-power_on_clear, whose release level moves by about 0.6 V between the ends. The buffer's figures
-and bias start-up keep their worst at the locked corners.
+the latency residue is 0.02 LSB further from zero than at ss, -40 C. Sign-off therefore runs the
+sampler at tt, 85 C (rows sampler_margin_hot and sampler_code_hot) and start_stop at ss, 85 C
+(row latency_residue_hot) besides the locked corners. The other ends leave these figures
+better than the locked corners do, or move them by under 0.01 LSB, and are not run again in
+sign-off. power_on_clear runs at both ends of every corner, because its release level moves by
+about 0.6 V between them. The buffer's figures and bias start-up keep their worst at the locked
+corners.
 
 Supply and R and C crossings
 ----------------------------

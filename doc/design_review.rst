@@ -165,8 +165,8 @@ bench, row or test that covers the finding in this tree, or says that the part i
        without a figure, because its F0 latch decides 0.2 LSB later on a falling stage-0
        crossing than on a rising one, which the measurement's single range for a phase latch
        does not allow. The code error stayed at 1 LSB in every sample.
-     - sampler_margin and sampler_code at both temperature ends of every corner, and the
-       sampler section of the mismatch sweep record; listed in signoff/pending.
+     - sampler_margin, sampler_code and their rows at tt, 85 C, and the sampler section of the
+       mismatch sweep record; listed in signoff/pending.
    * - S9
      - serious
      - A DET echo 50 ps after WIN falls cleared EN before the latches sampled.
@@ -239,10 +239,10 @@ bench, row or test that covers the finding in this tree, or says that the part i
        fine DNL, the first period's worst is 2.37 % at ss, 85 C. Every block's shortest bench ran
        at -40 C and 85 C at tt, ss and ff (see Crossed corners). The temperature ends weaken the
        sampling margins (tt at 85 C has the least slack after ff) and move the latency residue
-       (at ss, 85 C), so those rows run at both ends. The Vc buffer's rows and bias start-up keep their
-       worst figures at the locked corners, and keep their corners.
-     - mean_step and first_period at both ends of every corner; sampler_margin, sampler_code
-       and latency_residue at both ends of every corner.
+       (at ss, 85 C), so those rows also run where they are weakened. The Vc buffer's rows and bias
+       start-up keep their worst figures at the locked corners, and keep their corners.
+     - mean_step, first_period and power_on_clear at both ends of every corner;
+       sampler_margin_hot, sampler_code_hot and latency_residue_hot.
    * - T4
      - serious
      - The power-on bench never forced a flip-flop set, so with the clear removed it gave 3
@@ -260,8 +260,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
        inverters and WIN one and a ring-stage copy tuned at three corners takes up the rest.
      - The datasheet states how the match is made, stage by stage and load by load. The residue
        is held at both temperature ends and across mismatch at ss and ff.
-     - latency_residue at both ends of every corner, latency_residue_mismatch, and the
-       start_stop section of the mismatch sweep record (30 samples at each of ss and ff).
+     - latency_residue, latency_residue_hot and latency_residue_mismatch, the temperature ends
+       in doc/crossed_corners.rst, and the start_stop section of the mismatch sweep record (30
+       samples at each of ss and ff).
    * - T6
      - serious
      - The datasheet said that the IP draws its running current only while it measures, but the
@@ -283,7 +284,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
    * - T9
      - serious (budget)
      - A fresh-clone CI took 56.7 min, with the three sequence runs starting 33 min in.
-     - The project's own rows are listed longest bench first, so the long runs start early.
+     - The project's own rows are listed longest bench first, so the long runs start early, and
        gro_core's sign-off runs beside didring's. Each bench's step is the longest that meets
-       the time-step rule for its row figures.
+       the time-step rule for its row figures. The step and gate_on benches search Vc on their
+       own ring instead of a second copy, which had doubled the netlist, and a search trial
+       lasts 3.5 ns instead of 4.5 ns. The temperature ends run only where they weaken a row.
      - The CPU table in the README, from a fresh-clone run.

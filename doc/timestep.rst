@@ -81,6 +81,27 @@ step halved, and runs both.
        the deck at 10.6 ps, against the 5.3 ps run of commit 043d53d at tt; 405 and 587
        CPU-seconds at tt
      - met for the rows' figures
+   * - whole-circuit conversion near full scale (convert_long) at 10.6 ps
+     - 5.3 ps kept
+     - code 1002 in both, but 1001 ring steps at 10.6 ps against 1002 at 5.3 ps, so the code
+       error moved from 0 LSB to 1 LSB
+     - ``signoff sim signoff/didring.toml convert_long --corner tt`` with the deck at 10.6 ps,
+       against the CI run of commit 9e417af
+     - not used: the bench stays at 5.3 ps
+   * - sequence bench at 21.2 ps
+     - 10 ps kept
+     - no wrong or unflagged result at tt, ss and ff in either, but the code of the power-up case
+       at tt moved from 82 to 81 (interval 82.40 LSB)
+     - ``signoff sim signoff/didring.toml sequence --corner tt,ss,ff`` with the deck at 21.2 ps,
+       against the CI run of commit 9e417af
+     - not used: the bench stays at 10 ps
+   * - Vc search on the bench's own ring (step, gate_on, gro_core's gate_on), trials of 3.5 ns
+     - 5 ps
+     - every trial's frequency the same to five digits as on the separate search ring, mean step
+       124.99 ps and 125.00 ps at tt and ff at -40 C, first-period error 2.365 % at ss, 85 C as
+       before and 0.399 % at ff, 85 C against 0.398 %
+     - ``signoff sim`` of step and gate_on at those corners against the CI run of commit 9e417af
+     - the same figures, at a third to a half of the CPU time
    * - supply step (supply_step), present circuit
      - 10 ps
      - code error per mV 1.550 LSB and 1.552 LSB at ss for a 2 mV step (code error 3.101 LSB and

@@ -29,10 +29,11 @@ Both timing edges are on transistors. DET and WIN each pass an input inverter in
 flip-flop of one design in start_stop; DET passes one inverter more, so that both flip-flop clocks
 rise through a PMOS. The start flip-flop drives the ring's EN through a copy of a ring stage on VC,
 and the stop copy drives the latch clocks through a replica of gro_core's EN drivers scaled by
-three for CK's load. The two paths are not copies of each other: the stage copy is sized so that
-the start latency less the stop latency stays within half an LSB of one LSB (the latency residue
-row, +0.25 LSB at tt, +0.20 at ss and +0.07 at ff). The logic arms the start flip-flop with ARM,
-takes its hit flag from EN, and clears the stop copy with CLR at readout.
+three. The two paths are matched by sizing, not built as copies of each other (the datasheet's
+Operation section gives them stage by stage): the stage copy is sized so that the start latency
+less the stop latency stays within half an LSB of one LSB, which the latency residue row holds at
+both temperature ends of every corner and the mismatch sweep at ss and ff. The logic arms the
+start flip-flop with ARM, takes its hit flag from EN, and clears the stop copy with CLR at readout.
 
 The code is {H[4:0], P[1:0], F[2:0]}: F is the ring phase sampled at the stop event, P the state of
 a divide-by-four prescaler clocked by the ring, and H the count of 4 ns prescaler cycles kept in the
@@ -88,12 +89,17 @@ test` prints that list at the end. The planted faults are a Miller capacitor a t
 vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
 power_on_clear) and, in the drawn core, a via left out of the decap's return (caught by LVS).
 
-`make mismatch` (doc/mismatch.rst) has recorded dnl over 30 samples a corner at tt, ss and ff on
-commit fb8b700 (the present ring and latches): worst 0.131 LSB, at ss; one code's DNL has a sigma
+`make mismatch` (doc/mismatch.rst) has recorded every bench on the present circuit. dnl, over
+30 samples a corner at tt, ss and ff (commit fb8b700, whose ring, prescaler and sampler are
+device for device those of this tree), is worst at 0.131 LSB at ss; one code's DNL has a sigma
 of 0.024 LSB at tt, 0.045 at ss and 0.021 at ff, and its |mean| + 3 sigma is 0.090, 0.163 and 0.079
-LSB. buffer_track and buffer_loop are recorded over 100 samples a corner on commit 108f404 (the
-buffer unchanged since), every row met. Its sampler sweep has not been run on the present phase
-latches and is listed in `signoff/pending`.
+LSB. The latency residue over 30 samples at each of ss and ff stays between -0.049 LSB and +0.308
+LSB (commit 9567761). buffer_track and buffer_loop over 100 samples a corner meet every row: 6.4 mV
+tracking error, 11.1 % gm spread and 60.4 deg phase margin at worst. The sampler sweep (commit
+5ce1065, 30 samples a corner) meets every margin in 87 samples; t_p falls to 0.750 LSB and 0.776
+LSB against 0.8 LSB in two ff samples, and one ss sample gives no figure because its F0 latch's
+rising and falling decisions lie 0.2 LSB apart, more than the measurement allows. Both are listed
+in `signoff/pending`.
 `make convert` (doc/convert.rst) has recorded convert, convert_long and convert_range at tt, ss and
 ff on commit 23b401a, before the ring and latches were resized: intervals of 0.3 ns to 125.4 ns,
 every code within 1 LSB of its DET-to-WIN interval and of the ring's own steps.
