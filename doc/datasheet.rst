@@ -203,7 +203,7 @@ The largest is 1.75 % above the smallest (N1 over P2). The first drawn core put 
 Performance
 -----------
 
-The figures below are from the sign-off step of ``.ci/run`` on commit bb6c3dc, at the corner's
+The figures below are from the sign-off step of ``.ci/run`` on commit cd8bc2f, at the corner's
 searched Vc. gro_core is the drawn core, extracted with capacitance only; the buffer, start_stop,
 prescaler and sampler are schematics with estimated wire loads. The corners are tt (1.80 V, 27 C),
 ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
@@ -224,15 +224,19 @@ ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
      - 67.0
      - 61.5
    * - Active power of the IP while converting (mW)
-     - 4.05
+     - 4.04
      - 3.17
      - 5.13
+   * - Idle current, armed and waiting, ring held (mA)
+     - 1.73
+     - 1.55
+     - 1.86
    * - Code minus the DET-to-WIN interval, windows of 9.3 ns, 2.6 ns and 0.3 ns (LSB)
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - Code error of a full-scale conversion per mV of a supply step (LSB/mV)
-     - 1.31
+     - 1.30
      - 1.55
      - 1.07
    * - Ring period change per mV of VDD at fixed Vc (%)
@@ -240,16 +244,19 @@ ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
      - -0.176
      - -0.111
    * - Smallest sampling margin against its bound (LSB)
-     - 0.46
-     - 0.23
-     - 0.04
-   * - Latency residue (LSB)
+     - 0.45
+     - 0.24
+     - 0.06
+   * - Latency residue, resolution 0.10 to 0.11 LSB (LSB)
      - +0.25
      - +0.20
      - +0.07
 
 The step and gate_on benches run at both ends of the temperature range at each corner's process,
-supply and R and C:
+supply and R and C. The sampler, start_stop and power-on benches were run there too, outside CI
+(see the crossed-corners record). The sampling margin is least at tt, 85 C (0.044 LSB, t_p
+0.84 LSB) and the latency residue moves furthest at ss, 85 C (+0.21 LSB), and sign-off runs both
+of those; the power-on clear runs at both ends of every corner.
 
 .. list-table::
    :header-rows: 1
@@ -332,14 +339,16 @@ listed with the bench that gave them. The rest wait for the model and the noise 
      - 3 sigma offset 4.0 mV (buffer_track, 30 samples, tt), 0.64% at the tt gain of 1.61 GHz/V
    * - Vc droop at gate-on
      - 5 mV
-     - 0.69 mV at worst (gate_on, ff)
+     - 0.43 mV at worst (gate_on, ff at 85 C)
    * - Start-state error
      - 15 ps
-     - 15.0 ps at ss, -13.1 ps at ff (gate_on, the whole first-period error, extracted core)
+     - +23.6 ps at ss, 85 C and -17.7 ps at ff, -40 C, over the budget line, +9.4 ps at ss and
+       -4.0 ps at ff (gate_on, the whole first-period error, extracted core, commit cd8bc2f); the
+       first_period row's 3 % holds at every corner end
    * - Supply sensitivity
      - 0.5%
-     - 0.136 %/mV (ff) to 0.172 %/mV (ss) of the period at fixed Vc; 1.29 LSB/mV to 1.50 LSB/mV
-       at full scale for a step early in a conversion (supply_step)
+     - 0.111 %/mV (ff) to 0.176 %/mV (ss) of the period at fixed Vc; 1.07 LSB/mV to 1.55 LSB/mV
+       at full scale for a step early in a conversion (supply_step, commit cd8bc2f)
    * - Jitter and Vc noise at 100 ns
      - 0.15 and 0.2 LSB rms
      - not measured yet (the noise bench is not built)

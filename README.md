@@ -42,10 +42,8 @@ event, so no boundary between the three fields can cause a large error.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit bb6c3dc with an empty home
-folder, on 8 cores (2026-12-22), unless a row names another run. A second fresh-clone run, of
-commit 1d71be3 (the PB delay's ring stage placed as a gro_cell instance instead of a hand copy),
-gave every sign-off figure below unchanged in 31.8 minutes. gro_core is drawn by
+The figures below come from `.ci/run` in a fresh clone of commit cd8bc2f with an empty home
+folder, on 8 cores (2026-12-22, 29.1 minutes), unless a row names another run. gro_core is drawn by
 `layout/gro_core.py` and every bench simulates its extracted netlist (capacitance only); vc_buffer,
 start_stop, prescaler and sampler are schematics with estimated wire loads. Every block is
 transistors, and the logic runs in ngspice through d_cosim. signoff/gro_core.toml ends SIGNOFF
@@ -59,17 +57,18 @@ signoff/didring.toml ends SIGNOFF OPEN, open only on the rows listed in `signoff
 | fine DNL | 0.6 LSB | 0.068 LSB worst in 16 tt samples; 0.010 to 0.015 LSB at tt, ss, ff; 0.131 LSB worst in 90 mismatch samples | extracted core; the 90 samples (30 at each of tt, ss, ff, worst at ss) from `make mismatch` on commit fb8b700 |
 | DNL bench resolution (own rows) | 0.03 LSB | 0.0219 LSB worst | ff; 0.0201 LSB in the 16 tt samples |
 | first period after gate-on | within 3% | 2.37% worst | ss, 85 C (0.32% to 1.77% at the other five corner ends), extracted core |
-| buffer phase margin | 55 deg or more | 61.5 deg worst; 64.7 deg in 4 tt samples | ff |
-| buffer tracking error | 8 mV | 5.46 mV worst in 30 tt samples; 0.69 mV at ff without mismatch | |
-| buffer input gm spread (own row) | 15% | 8.84% worst | tt, 30 samples |
-| active power | 6 mW | 4.05 mW | tt |
+| buffer phase margin | 55 deg or more | 61.5 deg worst; 64.7 deg in 4 tt samples; 60.4 deg in 300 mismatch samples | ff; the 300 samples from `make mismatch` |
+| buffer tracking error | 8 mV | 5.46 mV worst in 30 tt samples; 0.69 mV at ff without mismatch; 6.4 mV in 300 mismatch samples | the 300 samples from `make mismatch` |
+| buffer input gm spread (own row) | 15% | 8.84% worst | tt, 30 samples (11.1% in 300 samples from `make mismatch`) |
+| active power | 6 mW | 4.04 mW | tt (3.17 mW at ss, 5.13 mW at ff) |
+| idle current, armed and waiting (own row) | 2 mA | 1.86 mA worst | ff (1.73 mA at tt, 1.55 mA at ss) |
 | conversion, 9.3 ns, 2.6 ns and 0.3 ns windows | 1 LSB | 1 LSB | tt, ss, ff |
 | conversion near full scale (125.4 ns) | 1 LSB | 0 LSB against ring steps | tt in sign-off; tt, ss and ff from `make convert` (doc/convert.rst, commit 23b401a, an earlier ring) |
 | start and stop latency match (own row) | 1 LSB | 0 LSB at tt, ss and ff | code minus the DET-to-WIN interval |
-| latency residue (own row) | 0.5 LSB | +0.25 LSB worst | tt (ss +0.20, ff +0.07, two tt mismatch samples +0.25 and +0.28) |
-| sampling margins (own row) | 0 LSB slack | 0.041 LSB worst | ff, t_p 0.84 LSB against 0.8 (tt 0.46, ss 0.23, two tt mismatch samples 0.11 and 0.50) |
+| latency residue (own row) | 0.5 LSB | +0.25 LSB worst | tt (ss +0.20, ss at 85 C +0.21, ff +0.07, two tt samples +0.24 and +0.27; -0.05 to +0.31 in 60 samples at ss and ff from `make mismatch`) |
+| sampling margins (own row) | 0 LSB slack | 0.044 LSB worst | tt at 85 C, t_p 0.84 LSB against 0.8 (tt 0.45, ss 0.24, ff 0.06, two tt samples 0.10 and 0.51); `make mismatch` misses in two of 30 ff samples (`signoff/pending`) |
 | supply step (own row) | 2.5 LSB/mV | 1.55 LSB/mV worst | ss, full-scale code error per mV of a VDD step |
-| power-on clear (own row) | 0 failures | 0 | tt, ss, ff |
+| power-on clear (own row) | 0 failures | 0 | both temperature ends of tt, ss and ff; both flip-flops forced set in 20 ns, 10 us and 1 ms ramps |
 | wrong or unflagged results over the sequence cases (own row) | 0 | 0 | tt, ss, ff |
 | INL on the model, model agreement | 1.5 LSB, 2% | not built | |
 | logic bench, reset test, flow slack | | not built (decode test passes in CI) | |
@@ -86,8 +85,9 @@ tt, ss and ff read alike:
 
 Everything that is not met or not built is listed in `signoff/pending` with its reason, and `make
 test` prints that list at the end. The planted faults are a Miller capacitor a tenth of its size in
-vc_buffer (caught by the phase margin row), a power-on clear that never asserts (caught by
-power_on_clear) and, in the drawn core, a via left out of the decap's return (caught by LVS).
+vc_buffer (caught by the phase margin row), a power-on clear left out of both clear gates (caught by
+power_on_clear, which then fails all nine of its guarded checks at every corner and temperature
+end, with the patch applied to a copy of commit 072fc99) and, in the drawn core, a via left out of the decap's return (caught by LVS).
 
 `make mismatch` (doc/mismatch.rst) has recorded every bench on the present circuit. dnl, over
 30 samples a corner at tt, ss and ff (commit fb8b700, whose ring, prescaler and sampler are
@@ -108,23 +108,24 @@ CPU time of each bench in that run (`scripts/cpu_time`, read by `scripts/results
 
 | bench | runs | CPU s per run, largest | CPU s, all runs |
 |---|---|---|---|
-| bias_start | 3 | 4 | 13 |
-| buffer_loop | 7 | 8 | 56 |
-| buffer_track | 33 | 2 | 65 |
-| convert | 3 | 574 | 1605 |
-| convert_long | 1 | 638 | 638 |
-| dnl | 19 | 259 | 4303 |
-| gate_on | 6 | 129 | 556 |
-| power_on | 3 | 7 | 19 |
-| sampler | 5 | 125 | 574 |
-| sequence | 3 | 564 | 1627 |
-| start_stop | 5 | 250 | 1192 |
-| step | 6 | 178 | 792 |
-| supply_step | 3 | 178 | 509 |
+| bias_start | 3 | 6 | 17 |
+| buffer_loop | 7 | 10 | 65 |
+| buffer_track | 33 | 3 | 82 |
+| convert | 3 | 440 | 1286 |
+| convert_long | 1 | 892 | 892 |
+| dnl | 19 | 266 | 4466 |
+| gate_on | 6 | 53 | 227 |
+| power_on | 6 | 16 | 88 |
+| sampler | 6 | 219 | 1192 |
+| sequence | 3 | 816 | 2291 |
+| start_stop | 6 | 244 | 1255 |
+| step | 6 | 85 | 401 |
+| supply_step | 3 | 131 | 358 |
 
-The whole of didring's sign-off takes about 11 900 CPU-seconds (198 CPU-minutes); the whole
-`.ci/run` took 32.6 minutes of wall time and 207 CPU-minutes. The three sequence runs start last,
-about 22 minutes into the run, and end it.
+didring's sign-off takes about 12 600 CPU-seconds (210 CPU-minutes) and 28.7 minutes of wall
+time; gro_core's runs beside it. The whole `.ci/run` took 29.1 minutes of wall time and 216
+CPU-minutes. The project's own rows are listed longest bench first, so the three sequence runs
+start 11 minutes in.
 
 ## Set-up and use
 
