@@ -140,7 +140,7 @@ Both commands install what they need first (`make setup`). The machine must prov
 its XSPICE code models, Verilator, Icarus Verilog, KLayout's Python module, Magic and Netgen, the
 SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make convert` takes one to two hours on 8 cores.
 `make mismatch` runs the long mismatch sweep into doc/mismatch.rst, `make layout` draws gro_core
-into build/gds/gro_core.gds, and `sh scripts/halve_step BENCH CORNER` repeats a bench with its
+into build/gds/gro_core.gds, and `sh scripts/halve_step BENCH CORNER [temp=85]` repeats a bench with its
 time step halved.
 
 `signoff` is the tool that this project needs for its sign-off. It runs every bench at the typical,
