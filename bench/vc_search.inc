@@ -6,7 +6,9 @@
 * search_vdd and whose VC comes from an ideal source at {vc_search}, and whose EN rises at
 * 100 ps. A bench with an ideal Vc names its own ring's nodes so and hands its ring
 * MC_MM_SWITCH={MC_MM_SWITCH*(1-search_on)} (see dnl.sp). A bench whose Vc goes through the
-* buffer places the mismatch-free copy instead:
+* buffer may also time its own ring, with VC held at {vc_search} through 1 ohm while the search
+* runs (see step.sp, and sampler.sp for a ring with mismatch). Where the circuit itself drives
+* the ring's EN, as in the whole-circuit decks, the bench places the mismatch-free copy instead:
 *   VSEARCH_DD search_vdd 0 {vdd*search_on}
 *   VSEARCH_VC search_vc 0 {vc_search}
 *   VSEARCH_EN search_en_source 0 pulse(0 {vdd*search_on} 100p 50p 50p 1u 2u)
