@@ -519,6 +519,17 @@ Testbenches
    * - On the 1 ms ramp at ss both latches sat at mid-rail after POR let go, and EN read set.
      - A maximum step of 1 us; the 333 ns and 100 ns steps cleared both latches.
      - The slow ramps' maximum step is a five-thousandth of the ramp (200 ns for 1 ms).
+   * - The sampler bench's smallest margin at ff, 85 C read 0.0407 LSB at its 10 ps step against
+       0.0598 LSB at 5 ps.
+     - At 10 ps the prescaler's edges came about 3 ps late, which shortened t_p.
+     - Both of the bench's transients step at 5 ps; 2.5 ps moves the margin by 0.001 LSB.
+   * - A fresh-clone CI took 35.5 minutes against its 30 minute aim once the sampler and
+       start_stop ran at both temperature ends of every corner.
+     - Those rows ran ten runs more, and the step and gate_on benches timed a second copy of the
+       ring for the Vc search, which doubled their netlists.
+     - The temperature ends run only where they weaken a row, step and gate_on search on their
+       own ring with trials of 3.5 ns, and the convert, start_stop and supply_step benches step
+       as long as the time-step rule allows; the next run took 29.1 minutes.
    * - The sampler's mismatch sweep gave no figure for ss sample 22.
      - Its F0 latch decides 0.2 LSB later on a falling stage-0 crossing than on a rising one, and
        the measurement takes one sampling-delay range for each phase latch, widened by 2 ps.
