@@ -43,7 +43,9 @@ event, so no boundary between the three fields can cause a large error.
 ## Results
 
 The figures below come from `.ci/run` in a fresh clone of commit cd8bc2f with an empty home
-folder, on 8 cores (2026-12-22, 29.1 minutes), unless a row names another run. gro_core is drawn by
+folder, on 8 cores (2026-12-22, 29.1 minutes), unless a row names another run. A second
+fresh-clone run, of commit 3de21c2 (documents and comments changed since), gave every sign-off
+figure unchanged in 25.0 minutes. gro_core is drawn by
 `layout/gro_core.py` and every bench simulates its extracted netlist (capacitance only); vc_buffer,
 start_stop, prescaler and sampler are schematics with estimated wire loads. Every block is
 transistors, and the logic runs in ngspice through d_cosim. signoff/gro_core.toml ends SIGNOFF
@@ -104,28 +106,30 @@ in `signoff/pending`.
 ff on commit 23b401a, before the ring and latches were resized: intervals of 0.3 ns to 125.4 ns,
 every code within 1 LSB of its DET-to-WIN interval and of the ring's own steps.
 
-CPU time of each bench in that run (`scripts/cpu_time`, read by `scripts/results_table.py`):
+CPU time of each bench in the run of commit 3de21c2 (`scripts/cpu_time`, read by
+`scripts/results_table.py`):
 
 | bench | runs | CPU s per run, largest | CPU s, all runs |
 |---|---|---|---|
-| bias_start | 3 | 6 | 17 |
-| buffer_loop | 7 | 10 | 65 |
-| buffer_track | 33 | 3 | 82 |
-| convert | 3 | 440 | 1286 |
-| convert_long | 1 | 892 | 892 |
-| dnl | 19 | 266 | 4466 |
-| gate_on | 6 | 53 | 227 |
-| power_on | 6 | 16 | 88 |
-| sampler | 6 | 219 | 1192 |
-| sequence | 3 | 816 | 2291 |
-| start_stop | 6 | 244 | 1255 |
-| step | 6 | 85 | 401 |
-| supply_step | 3 | 131 | 358 |
+| bias_start | 3 | 4 | 12 |
+| buffer_loop | 7 | 13 | 64 |
+| buffer_track | 33 | 4 | 81 |
+| convert | 3 | 352 | 973 |
+| convert_long | 1 | 680 | 680 |
+| dnl | 19 | 278 | 4360 |
+| gate_on | 6 | 53 | 218 |
+| power_on | 6 | 15 | 84 |
+| sampler | 6 | 174 | 985 |
+| sequence | 3 | 585 | 1712 |
+| start_stop | 6 | 180 | 996 |
+| step | 6 | 85 | 403 |
+| supply_step | 3 | 110 | 314 |
 
-didring's sign-off takes about 12 600 CPU-seconds (210 CPU-minutes) and 28.7 minutes of wall
-time; gro_core's runs beside it. The whole `.ci/run` took 29.1 minutes of wall time and 216
-CPU-minutes. The project's own rows are listed longest bench first, so the three sequence runs
-start 11 minutes in.
+didring's sign-off took about 10 900 CPU-seconds (181 CPU-minutes) and 24.6 minutes of wall
+time, with gro_core's sign-off beside it. The whole `.ci/run` took 25.0 minutes of wall time and
+188 CPU-minutes; the run of cd8bc2f, on the same benches, took 29.1 minutes and 216 CPU-minutes,
+because this machine's speed varied by about a quarter between runs. The project's own rows are
+listed longest bench first, so the three sequence runs start about 11 minutes in.
 
 ## Set-up and use
 
