@@ -30,7 +30,7 @@ do, so its delay follows the LSB over corners, and its output inverter's thresho
 of the delay that the Vc load holds. It is sized so that the ring's first transition comes one
 LSB after the start-equivalent of the sampling instant. What is left is the latency residue,
 held within 0.5 LSB at tt, ss and ff, at both ends of the temperature range and in mismatch (see
-Performance), so the code is the truncated interval.
+Performance), so the code is the interval truncated to whole steps of the ring.
 
 When WIN falls, CK rises and the four phase latches and the first pair of prescaler latches (PA)
 sample at once. A second pair (PB) samples a delay D later, and HALT follows after the halt
@@ -115,7 +115,9 @@ Timing requirements
    * - DET after WIN rising
      - 150 ps or more
    * - RST_N at power-up
-     - not needed for start_stop, which has its own power-on clear
+     - Hold RST_N low until the supply is up. The power-on clear of start_stop holds both
+       flip-flops clear at tt, ss and ff on ramps of 20 ns to 1 ms, and fails to assert on slow
+       ramps with slow NMOS and fast PMOS devices at 85 C.
    * - Intervals of 128 ns or more
      - read as OVF with CODE 1023
 
@@ -297,9 +299,12 @@ of those; the power-on clear runs at both ends of every corner.
      - 1.77
      - 0.40
 
-The code is the interval truncated to whole LSB: a 0.3 ns window reads 2 at tt. The worst code
-error against the ring's own transitions is 1 LSB at every corner, from stops that land within the
-phase latches' aperture.
+The code is the interval truncated to whole steps of the ring, and a step is 125 ps when the ring
+matches the ring that set Vc. A 0.3 ns window reads 2 at tt. The worst code error against the
+ring's own transitions is 1 LSB at every corner, from stops that land within the phase latches'
+aperture. Mismatch between the two rings, and the buffer's offset (see Error budget), scale the
+code. In mismatch samples the code can then differ from the truncated interval by several LSB
+at long intervals.
 
 A supply step within a conversion is not followed by the replica loop, so it moves the code. From
 the table, 1 LSB at full scale needs the supply to stay within about 0.65 mV over the 128 ns of a

@@ -290,3 +290,9 @@ bench, row or test that covers the finding in this tree, or says that the part i
        own ring instead of a second copy, which had doubled the netlist, and a search trial
        lasts 3.5 ns instead of 4.5 ns. The temperature ends run only where they weaken a row.
      - The CPU table in the README, from a fresh-clone run.
+   * - T10
+     - minor
+     - The datasheet promised power-up without RST_N, which fails on slow ramps at sf, 85 C, and a
+       code equal to the truncated interval, which mismatch scales.
+     - Both statements are narrowed.
+     - The datasheet's wording, no bench.
