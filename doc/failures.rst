@@ -535,6 +535,13 @@ Testbenches
        the measurement takes one sampling-delay range for each phase latch, widened by 2 ps.
      - Not mended: the phase latches' ranges are to be taken by direction, as the prescaler
        latches' already are. The other 89 samples gave figures (signoff/pending).
+   * - A fresh-clone CI run of commit 5901e19 read code 18 for the 82.4 LSB power-up window of the
+       sequence bench at ss, so sequence_cases failed.
+     - Not traced. Every saved node matched two passing reruns of the same deck to the last digit,
+       except the code bit worth 64 LSB, so the co-simulated logic counted two prescaler cycles
+       fewer from the same inputs. One candidate is ngspice's Verilator shim, which frees its
+       VerilatedContext at the end of setup while the model still points to it.
+     - Not mended. The row still gates CI. A second fresh-clone run of the same commit passed.
 
 
 Build
